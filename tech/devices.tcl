@@ -93,11 +93,22 @@ proc devices::fet {kind w l args} {
         }
     }
 
-    # Free ends stop licon.5a past the contact; the generator leaves licon.5c there
+    # Free ends stop licon.5a past the contact, where the generator leaves
+    # licon.5c. A neighbour's side is filled out to the reach, because a wide
+    # pitch leaves a gap in the generated diffusion.
     set end [expr {[rules::to_internal $l] / 2 + [rules::to_internal [end_extension]]}]
     foreach side {left right} {
         if {$option(-reach_$side) eq ""} {
             set option(-reach_$side) [rules::from_internal $end]
+            continue
+        }
+        set reach [rules::to_internal $option(-reach_$side)]
+        if {$side eq "left" && $cx - $reach < $dx0} {
+            box values [expr {$cx - $reach}]i ${gy0}i ${dx0}i ${gy1}i
+            paint $diffusion
+        } elseif {$side eq "right" && $cx + $reach > $dx1} {
+            box values ${dx1}i ${gy0}i [expr {$cx + $reach}]i ${gy1}i
+            paint $diffusion
         }
     }
 
