@@ -39,6 +39,9 @@ proc devices::fet {kind w l args} {
     variable serial
     array set option {-left {} -right {} -reach_left {} -reach_right {}}
     array set option $args
+    if {![dict exists $kinds $kind]} {
+        error "unknown device kind \"$kind\", expected one of: [dict keys $kinds]"
+    }
     lassign [dict get $kinds $kind] generator gate diffusion contact
 
     set name uxdev[incr serial]

@@ -478,4 +478,6 @@ t::case row_long_regions_fails {
 t::case row_nothing_placed {devices_error row_nothing_placed "no ndiff in bad_row"}
 t::case fet_unknown_kind_fails {devices_error fet_unknown_kind {*"q"*}}
 
-puts [format "      magic run %.1f s" $devices_seconds]
+if {$devices_failure eq ""} {
+    puts [format "      magic run %.1f s" $devices_seconds]
+}
