@@ -1,0 +1,97 @@
+Design review
+=============
+
+The review of the Uxen plan against its requirements is the document *Design review of the architecture*. It gives fifteen findings, R1 to R15, each shown with a failing case, and the plan was changed for every one of them. This note is our own table of those findings. For each one it gives the failing case in brief, the severity that the review gave it, the fix we took, and what covers it today. A part of the plan that will cover a finding but does not exist yet is marked *not built yet*, and it has a row in signoff/pending.
+
+The figures in the failing cases come from the review's probes. The results in the last column come from two runs on the 8-core machine, both at commit bcdf01e:
+
+- ``tclsh tests/run.tcl``, with the cases named below.
+- ``signoff run signoff/uxen.toml`` (signoff 1.6c), which ended in SIGNOFF OPEN with 10 checks passed and routed, liberty, arcs and spec open.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 7 29 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Magic's ``tech drc`` width, spacing and surround queries return wrong values for the rules a contact needs (0 for licon width, 0.17 um for mcon.2 where the rule is 0.19 um, 0.03 um for met1.5 where it is 0.06 um), and there is no area query. Contacts sized from them fail li.5, licon.5c, met1.5, mcon.2, li.6 and met1.6.
+     - high
+     - tech/rules.tcl reads each value by its rule tag from the DRC section of the tech file and converts it to um. The ``tech drc`` queries are not used.
+     - tests/rules.test.tcl reads the kit's tags (mcon.2, met1.5, and licon.11 only with a match string) and case tech files that are scaled, garbled or ambiguous. tests/wires.test.tcl builds contact arrays and min-area patches in Magic and runs its full DRC, with one shape at the limit that must be clean and one 0.005 um under it that must fire the named rule. Every case in both files passed in ``tclsh tests/run.tcl``.
+   * - R2
+     - Two generated nfets flattened at the uncontacted pitch. The first device's contact reaches over the second gate, and erasing it leaves no diffusion. Extraction gives the wrong widths and DRC reports 14 rule kinds.
+     - medium
+     - tech/devices.tcl builds each device in a scratch cell. Its wells are erased, a bare side loses its contact and li1 and gets its diffusion painted back, and everything past halfway to the neighbouring gate is clipped before the device is copied into the cell. The generator gets ``guard 0`` and ``wmin``.
+     - The stack test in tests/devices.test.tcl builds four-high nfet stacks at W 0.65 um and 0.36 um. It requires four extracted devices of the drawn W in series, of the right model (sky130_fd_pr__special_nfet_01v8 at 0.36 um), and no DRC error apart from the latch-up and nwell tap rules, which always fire on a cell without taps. In the signoff run, drc and lvs passed on both drawn cells.
+   * - R3
+     - With the generator's default gate-to-contact distance the contacted pitch is 0.44 um, and four parallel 1.0 um pull-ups need 2.32 um against the 2.30 um of five sites.
+     - medium
+     - devices::parameters passes ``gate_to_diffcont`` as licon.11 for standard cells plus half of licon.1, which gives a 0.42 um pitch.
+     - The pull-up row width cases in tests/devices.test.tcl require the row at the rule pitch to fit in five sites, and the same row with the generator's own value not to fit. The committed LEF of ux_nand4_1 has SIZE 2.300 BY 2.720, and signoff lef passed on it.
+   * - R4
+     - ``flatten`` drops FIXED_BBOX and the MASKHINTS_* properties, and ``save`` writes mask hints as empty strings. The GDS then loses its boundary and full-width bands, and the LEF SIZE comes out as 1.780 BY 3.660.
+     - medium
+     - template::finish sets FIXED_BBOX and the MASKHINTS_NSDM, MASKHINTS_PSDM, MASKHINTS_HVTP and MASKHINTS_NPC bands on the flattened cell, and GDS and LEF are written in the same Magic run. No .mag is saved or read back.
+     - tests/check_bands.py compares the nwell, nsdm, psdm, hvtp, npc, boundary and areaid.sc shapes of a GDS with tech/template.tsv. tests/bands.test.tcl runs it on generated good and faulty cells, a garbled table and unreadable files, and tests/cells.test.tcl runs it on both built cells. All of these cases passed in ``tclsh tests/run.tcl``. In the signoff run, lef passed (2.3 by 2.72 um and 3.68 by 2.72 um) and abutment passed on 34 side-by-side junctions in 8 rows.
+   * - R5
+     - The hd load axes differ from cell to cell (top point 124.5 fF for nand4_1, 517.3 fF for clkbuf_4). One common axis would compare unlike points and leave the tree buffer under-characterised.
+     - medium
+     - Each cell takes the load axis of its hd counterpart, read from the kit's Liberty.
+     - Characteriser test of the axis read from the kit's Liberty, not built yet.
+   * - R6
+     - Our ngspice run of the extracted hd nand4_1 gives 131 and 113 ps where the kit's tables give 114 and 103 ps (tt, 0.053 ns, 7.9 fF). An identical cell would look 9 to 15% slower than hd.
+     - medium
+     - Datasheets compare with our characterisation of the extracted hd counterpart. The kit's tables are shown beside it.
+     - Datasheet generator test and the hd reference run, not built yet.
+   * - R7
+     - sel flips to B and back before the switch completes. Side A requests again while B's first stage still holds a request, both enables are high together, and clk_out has a 1.8 ns low pulse (0.36 of the half-period).
+     - high
+     - Each side's request also needs both stages of the other side low. It becomes a four-input term of sel, the two other stages and rst_n, built from ux_and4_2 and ux_nand4_1. The pulse bench adds toggle-back cases and a reset in mid-switch.
+     - Pulse bench toggle-back cases, not built yet. ux_and4_2 and ux_nand4_1 are drawn, and the spec row switch_min_pulse is open in signoff.
+   * - R8
+     - At ss the hd clock path through mux2_1, and2_1, or2_1 and clkbuf_4 rises in 1.07 ns and falls in 1.90 ns. Every low pulse at divide-by-1 is then 4.17 ns, a ratio of 0.83 against the 0.9 required. NAND-NAND gating gives 0.957.
+     - high
+     - A rise-fall skew budget of 0.25 ns at ss on the clock path, a NAND-NAND combine bound by name, clock cells sized for balanced edges, and an OpenSTA skew report before the pulse bench.
+     - OpenSTA skew report on the routed block and the pulse bench at ss, not built yet.
+   * - R9
+     - Global placement runs remove_buffers, which deleted the delay cell and the clk_out buffer of a probe block. The routed check would then fail on ux_dly4_1.
+     - high
+     - A PRE_GLOBAL_PLACE_TCL hook sets dont_touch on every bound instance, and a check after routing requires every bound instance to keep its master.
+     - Post-route binding check, not built yet.
+   * - R10
+     - TIEHI_CELL_AND_PORT set in the design configuration is overridden by the platform configuration, which is read later, and the flow still uses sky130_fd_sc_hd__conb_1.
+     - medium
+     - The ux variant passes the tie cells on the make command line, and the ux netlist may hold no hd counterpart of a ux cell.
+     - Post-route binding check, not built yet.
+   * - R11
+     - Dropping one nfet from a four-high stage of a dlygate-like cell changes cell_fall by -8.4% at light load but only by -4.1 to -5.0% at 124.5 fF. signoff may draw that column, and the fault would be caught by chance.
+     - medium
+     - The stack heights and output stage of ux_dly4_1 are chosen so that the dropped device moves every grid point up to max_capacitance by at least 10% at both corners. The delay target is what fits in 8 sites.
+     - Fault-size unit test of dly4_short_stack.patch at every grid point, and that fault's entry in the signoff faults check, not built yet. ux_dly4_1 is not drawn.
+   * - R12
+     - signoff runs faults last with the cores shared. A switch fault that rebuilds the block (about 4 min) and simulates about 1.9 us per corner on one core costs about 20 min and pushes CI to about 68 min.
+     - high
+     - ux_dfrtn_1 is drawn with the footprint and pin places of ux_dfrtp_1, and the fault's build swaps masters in the routed database. The pulse bench toggles as soon as the switch settles, and its cost is measured and kept in the CI budget.
+     - .ci/run prints the time of each step. The switch fault, ux_dfrtn_1 and the pulse bench are not built yet.
+   * - R13
+     - Loading the models through the ``.lib`` section takes 5 to 7 s per ngspice run, and 2,736 sequential bisection runs at 6 s take 34 min on 8 cores.
+     - high
+     - The model files are included directly with ng_nomodcheck and num_threads=1. Each bisection runs inside one ngspice process, with the nine grid points as nine copies of the cell.
+     - Characterisation time printed in CI, not built yet. No characteriser exists.
+   * - R14
+     - Subtracting the load's C V^2 from both rise and fall energy makes their sum about -0.395 pJ at 124.5 fF, against about +0.008 pJ drawn from the supply. signoff's 1.35 factor then fails on every cell.
+     - low
+     - C V^2 is subtracted only on the edge where the supply charges the load.
+     - Energy writer test against a switched capacitor whose energy is computed in closed form, not built yet.
+   * - R15
+     - On 2 cores, characterisation alone takes about 30 min after the fixes and the serial fault path adds more. The 60-minute budget cannot hold there.
+     - medium
+     - The 60-minute budget applies to the 8-core machine. On 2 cores CI must stay inside the 120-minute hard limit, and step times are printed.
+     - .ci/run prints the time of each step. No 2-core run has been made yet. The steps measured so far on 8 cores are in the CI budget of README.md.
