@@ -10,9 +10,19 @@ GDS := $(NAMES:%=build/gds/%.gds)
 LEF := $(NAMES:%=build/lef/%.lef)
 SOURCES := $(wildcard tech/*.tcl) tech/template.tsv $(wildcard cells/*/*.tcl)
 
-.PHONY: all cells test unit signoff clean
+# Characterisation: our cells and their hd counterparts, at both corners
+CORNERS := tt_025C_1v80 ss_100C_1v60
+HD_CELLS := sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__and4_2
+CHAR_CELLS := $(NAMES) $(HD_CELLS)
+RESULTS := $(foreach corner,$(CORNERS),$(CHAR_CELLS:%=build/char/$(corner)/%/result.tcl))
+LIBS := $(CORNERS:%=build/lib/uxen__%.lib)
+CHAR_SOURCES := $(wildcard char/*.tcl) char/functions.tsv cells/counterparts.tsv signoff/uxen.limits.toml
 
-all: cells
+VERILOG := $(NAMES:%=build/verilog/%.v)
+
+.PHONY: all cells extracted char libs verilog test unit signoff clean
+
+all: cells char libs verilog
 
 cells: $(GDS)
 
@@ -29,6 +39,37 @@ build/gds/$(notdir $(1)).gds build/lef/$(notdir $(1)).lef &: cells/$(1).tcl $(SO
 		|| { tail -30 build/log/$(notdir $(1)).log; exit 1; }
 endef
 $(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))
+
+# The characteriser simulates exactly the netlists that signoff extracts
+extracted: build/extracted/stamp
+build/extracted/stamp: $(GDS) $(wildcard cells/*/*.cdl) signoff/uxen.toml
+	signoff extract signoff/uxen.toml $(CHAR_CELLS)
+	touch $@
+
+# One ngspice run for each arc and for the leakage of every cell and corner
+char: $(RESULTS)
+comma := ,
+space := $(subst ,, )
+build/char/rules.mk: char/char.tcl char/logic.tcl char/project.tcl char/functions.tsv
+	@mkdir -p build/char
+	tclsh char/char.tcl makefile $(subst $(space),$(comma),$(CORNERS)) $(subst $(space),$(comma),$(CHAR_CELLS)) > $@
+-include build/char/rules.mk
+
+libs: $(LIBS)
+define LIB_RULE
+build/lib/uxen__$(1).lib: $(NAMES:%=build/char/$(1)/%/result.tcl) char/liberty.tcl $(LEF)
+	tclsh char/liberty.tcl $(1) $$@ $(NAMES)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call LIB_RULE,$(corner))))
+
+# Specify blocks come from the committed tt Liberty, so that a rebuilt model
+# equals the committed one whenever the committed Liberty is unchanged.
+verilog: $(VERILOG)
+define VERILOG_RULE
+build/verilog/$(notdir $(1)).v: cells/$(1).v lib/uxen__tt_025C_1v80.lib char/specify.tcl
+	tclsh char/specify.tcl lib/uxen__tt_025C_1v80.lib cells/$(1).v $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call VERILOG_RULE,$(cell))))
 
 unit: cells
 	PYTHON_EXE=$(PYTHON_EXE) tclsh tests/run.tcl
