@@ -44,12 +44,12 @@ Findings
      - The hd load axes differ from cell to cell (top point 124.5 fF for nand4_1, 517.3 fF for clkbuf_4). One common axis would compare unlike points and leave the tree buffer under-characterised.
      - medium
      - Each cell takes the load axis of its hd counterpart, read from the kit's Liberty.
-     - Characteriser test of the axis read from the kit's Liberty, not built yet.
+     - char/char.tcl takes each cell's slew and load axes from its hd counterpart in the kit's Liberty of the same corner. tests/char.test.tcl reads the axes of nand4_1 and clkbuf_4, whose load axes end at 0.1245220 and 0.5172830 pF, and fails on an unknown cell and a garbled index. The signoff arcs check passed on both cells at both corners with these axes.
    * - R6
      - Our ngspice run of the extracted hd nand4_1 gives 131 and 113 ps where the kit's tables give 114 and 103 ps (tt, 0.053 ns, 7.9 fF). An identical cell would look 9 to 15% slower than hd.
      - medium
      - Datasheets compare with our characterisation of the extracted hd counterpart. The kit's tables are shown beside it.
-     - Datasheet generator test and the hd reference run, not built yet.
+     - ``make char`` characterises the extracted nand4_1 and and4_2 on the same bench as our cells. The datasheets and doc/hd_reference.md set our figures beside them, with the kit's tables beside those.
    * - R7
      - sel flips to B and back before the switch completes. Side A requests again while B's first stage still holds a request, both enables are high together, and clk_out has a 1.8 ns low pulse (0.36 of the half-period).
      - high
@@ -84,14 +84,40 @@ Findings
      - Loading the models through the ``.lib`` section takes 5 to 7 s per ngspice run, and 2,736 sequential bisection runs at 6 s take 34 min on 8 cores.
      - high
      - The model files are included directly with ng_nomodcheck and num_threads=1. Each bisection runs inside one ngspice process, with the nine grid points as nine copies of the cell.
-     - Characterisation time printed in CI, not built yet. No characteriser exists.
+     - char/spice.tcl includes the files that the corner's section of sky130.lib.spice names, and each run folder gets a .spiceinit with ng_nomodcheck and num_threads=1. Each arc is one ngspice run with its 49 copies, and make runs them side by side. .ci/run prints the characterisation step's time and each cell's ngspice seconds. The bisection is not built yet (no sequential cell).
    * - R14
      - Subtracting the load's C V^2 from both rise and fall energy makes their sum about -0.395 pJ at 124.5 fF, against about +0.008 pJ drawn from the supply. signoff's 1.35 factor then fails on every cell.
      - low
      - C V^2 is subtracted only on the edge where the supply charges the load.
-     - Energy writer test against a switched capacitor whose energy is computed in closed form, not built yet.
+     - measure::internal_energy takes C V^2 off only on the rising edge. tests/char.test.tcl charges 100 fF to 1.8 V in ngspice and requires 0.324 pJ from the supply within 1%, zero internal energy and zero from the discharge, and checks the sign on a hand-made current. The signoff arcs check passed every energy item.
    * - R15
      - On 2 cores, characterisation alone takes about 30 min after the fixes and the serial fault path adds more. The 60-minute budget cannot hold there.
      - medium
      - The 60-minute budget applies to the 8-core machine. On 2 cores CI must stay inside the 120-minute hard limit, and step times are printed.
      - .ci/run prints the time of each step. No 2-core run has been made yet. The steps measured so far on 8 cores are in the CI budget of README.md.
+
+Second review
+-------------
+
+A second review of the plan raised three cases against the switch by reading it. We ran each one on a behavioural model of the planned switch and of a corrected one (block/study, ``sh block/study/run.sh``, ratio 1, gate 0.2 ns, clock-to-Q 0.4 ns, delay cell 1.0 ns). All three held for the plan. The block is not built yet, so each case stands in signoff/pending and its rule is in doc/block.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case on the planned switch
+     - Fix
+     - Covered by
+   * - 1
+     - sel rises just after clk_a captures A's first request, and clk_b falls while B's request is still open. Both first stages capture, both enables are high for 5.8 ns, and clk_out has a 1.05 ns low pulse.
+     - sel is synchronised into the clk_a domain and held until the enable of the held value is seen.
+     - The study's case 1 entry and its window sweep of 288 runs, which pass on the corrected model. The block's pulse bench is not built yet.
+   * - 2
+     - sel flips back and clk_a falls just after the clk_b edge that hands over to B. B's first stage releases A's request before B's enable blocks it, both enables are high for 2.9 ns, and clk_out has a 2.1 ns low pulse.
+     - ux_dly4_1 delays the first stage's feedback instead of the enable's, and the held select stays.
+     - The study's case 2 entry and its window sweep of 41 runs, which pass on the corrected model. The block's pulse bench is not built yet.
+   * - 3
+     - rst_n falls 1 ns after the selected clock rises and clears the enable while the clock is high, giving a 1.4 ns pulse, and the counter is cleared while its enable is high.
+     - rst_n only removes the requests, and the counter clear and the div load follow once all four stages are low.
+     - The study's reset entries and its reset sweep of 64 runs, which pass on the corrected model. The block's pulse bench is not built yet.
