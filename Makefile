@@ -14,7 +14,8 @@ SOURCES := $(wildcard tech/*.tcl) tech/template.tsv $(wildcard cells/*/*.tcl)
 CORNERS := tt_025C_1v80 ss_100C_1v60
 HD_CELLS := sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__and4_2
 CHAR_CELLS := $(NAMES) $(HD_CELLS)
-RESULTS := $(foreach corner,$(CORNERS),$(CHAR_CELLS:%=build/char/$(corner)/%/result.tcl))
+# Slowest runs first, so that make does not end on one long run
+RESULTS := $(foreach corner,ss_100C_1v60 tt_025C_1v80,$(foreach cell,$(sort $(CHAR_CELLS)),build/char/$(corner)/$(cell)/result.tcl))
 LIBS := $(CORNERS:%=build/lib/uxen__%.lib)
 CHAR_SOURCES := $(wildcard char/*.tcl) char/functions.tsv cells/counterparts.tsv signoff/uxen.limits.toml
 

@@ -34,7 +34,7 @@ proc specify::cell_body {text cell} {
 
 # Values of one table as a list of rows
 proc specify::table_rows {block name} {
-    if {![regexp "$name \\(\"\[^\"\]*\"\\) \\{(.*?)\\}" $block -> body]} {
+    if {![regexp "$name \\(\"\[^\"\]*\"\\) \\{(\[^\}\]*)\\}" $block -> body]} {
         error "no $name table"
     }
     if {![regexp {values\((.*?)\);} $body -> values]} {
@@ -118,7 +118,7 @@ proc specify::generate {liberty source output} {
     set fh [open $source]
     set verilog [read $fh]
     close $fh
-    if {![regexp {module\s+(\w+)} $verilog -> cell]} {
+    if {![regexp {(?n)^\s*module\s+(\w+)} $verilog -> cell]} {
         error "no module in $source"
     }
 
