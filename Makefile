@@ -17,11 +17,11 @@ CHAR_CELLS := $(NAMES) $(HD_CELLS)
 # Slowest runs first, so that make does not end on one long run
 RESULTS := $(foreach corner,ss_100C_1v60 tt_025C_1v80,$(foreach cell,$(sort $(CHAR_CELLS)),build/char/$(corner)/$(cell)/result.tcl))
 LIBS := $(CORNERS:%=build/lib/uxen__%.lib)
-CHAR_SOURCES := $(wildcard char/*.tcl) char/functions.tsv cells/counterparts.tsv signoff/uxen.limits.toml
+CHAR_SOURCES := $(filter-out char/datasheet.tcl,$(wildcard char/*.tcl)) char/functions.tsv cells/counterparts.tsv signoff/uxen.limits.toml
 
 VERILOG := $(NAMES:%=build/verilog/%.v)
 
-.PHONY: all cells extracted char libs verilog test unit signoff clean
+.PHONY: all cells extracted char libs verilog datasheets test unit signoff clean
 
 all: cells char libs verilog
 
@@ -71,6 +71,12 @@ build/verilog/$(notdir $(1)).v: cells/$(1).v lib/uxen__tt_025C_1v80.lib char/spe
 	tclsh char/specify.tcl lib/uxen__tt_025C_1v80.lib cells/$(1).v $$@
 endef
 $(foreach cell,$(CELLS),$(eval $(call VERILOG_RULE,$(cell))))
+
+# Datasheets and the hd reference check are committed, so this target is run
+# before a commit that changes a cell or the characteriser, not in CI.
+datasheets: $(RESULTS) $(GDS)
+	tclsh char/datasheet.tcl page $(NAMES)
+	tclsh char/datasheet.tcl reference $(HD_CELLS)
 
 unit: cells
 	PYTHON_EXE=$(PYTHON_EXE) tclsh tests/run.tcl

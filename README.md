@@ -54,13 +54,28 @@ make
 make test
 ```
 
-`make` builds every drawn cell. One batch Magic run per cell writes build/gds/CELL.gds and build/lef/CELL.lef, with its log in build/log/CELL.log. The LEF in build/lef must equal the committed one in cells/FUNCTION/, and signoff's rebuilt check compares the two.
+`make` builds every drawn cell and its views. One batch Magic run per cell writes build/gds/CELL.gds and build/lef/CELL.lef, with its log in build/log/CELL.log. `signoff extract` then writes the extracted netlists of our cells and of their hd counterparts, the characteriser runs on them, and the Liberty files and Verilog models are written to build/lib and build/verilog. Each of these must equal its committed copy (cells/FUNCTION/CELL.lef, cells/FUNCTION/CELL.v, lib/uxen__CORNER.lib), and signoff's rebuilt check compares them, the Liberty figures within 1%.
+
+`make datasheets` writes doc/datasheets/CELL.md with a layout picture and doc/hd_reference.md from the characterisation results. The pages are committed and are not rebuilt in CI.
 
 `make test` runs the unit tests (`tclsh tests/run.tcl`, which closes with a line of the form "N passed, N failed") and then `signoff run signoff/uxen.toml`. A single test file can be run by name, for example `tclsh tests/run.tcl bands`.
 
 CI runs .ci/run. It installs whatever tool is missing, prints the open items of signoff/pending and calls make for the build, the unit tests and signoff. It also prints the width list from `tclsh tests/widths.tcl`, and the time of each step. CI passes on SIGNOFF PASS or SIGNOFF OPEN and fails on any other verdict.
 
 Note that signoff's own width rows measure the layout's bounding box, which includes the 0.19 um nwell overhang on each side (2.68 um for ux_nand4_1 in the signoff run quoted below). The width list reads the LEF SIZE instead.
+
+## Characterisation
+
+char/char.tcl simulates exactly the netlist that `signoff extract` writes (build/extracted/CELL.spice) with the model files that the corner's section of the kit's sky130.lib.spice names, included directly. Each run folder has a .spiceinit with ng_nomodcheck and num_threads=1. One ngspice run holds the 49 copies of the cell that one arc needs, each with its own straight input ramp and load, and a second run per cell and corner takes the leakage of every input state. `make char` runs every arc of every cell and corner as one job, as many at once as there are cores, in build/char/CORNER/CELL/RUN/.
+
+| Corner | Process | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 | 25 |
+| ss_100C_1v60 | ss | 1.60 | 100 |
+
+Each cell takes the slew and load axes of its hd counterpart from the kit's Liberty of the same corner. Delay is taken at 50% and slew between 20% and 80% of the supply. The side inputs sit at the state that sensitises the arc, and a pin with more than one such state gets one timing group for each, with its `when`. Input capacitance is the charge the driver delivers over one swing, at the middle slew and the lightest load. Internal energy is the supply energy of each output edge less leakage, with the load's C V^2 taken off only on the rising edge, where the supply charges the load. Leakage is taken in every input state, and cell_leakage_power is their mean. char/liberty.tcl writes the Liberty and char/specify.tcl writes each model's specify block from the committed tt Liberty at the slew and load of index 2.
+
+The same runs characterise the extracted sky130_fd_sc_hd__nand4_1 and __and4_2. doc/hd_reference.md sets them beside the kit's own tables as the second simulation that checks the characteriser, and the datasheets compare each cell with its counterpart on our bench. Note that our A input is the one nearest VGND, where hd's A is nearest the output, so our A behaves like hd's D.
 
 ## Layout generator
 
