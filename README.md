@@ -92,15 +92,15 @@ tests/check_bands.py reads a written GDS with KLayout and compares its nwell, ns
 
 ## CI budget
 
-CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures were taken on this 8-core machine at commit bcdf01e with the command named beside each. Signoff was run once, and the signoff and faults figures come from that run's build/signoff/uxen/report.json.
+CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed on this 8-core machine for a fresh clone of commit 4885527 with an empty HOME, 2 min 4 s in all. No run on a 2-core machine has been made.
 
 | Step | Budget on 8 cores (min) | Measured on 8 cores |
 |---|---|---|
-| Build and extract the cells | 4 | 1.0 s to build the two drawn cells (`make -B -j8 cells`). Extraction runs inside signoff, where its pex check took 1.8 s. |
-| Characterise 9 cells and their hd counterparts at two corners | 10 | not measured yet |
-| Two block runs | 6 | not measured yet |
-| Unit tests | 2 | 7.4 s for 102 cases (`tclsh tests/run.tcl`) |
-| signoff run without faults, pulse bench included | 20 | not measured yet. The whole `signoff run signoff/uxen.toml`, faults included and with no pulse bench, took 12.5 s of wall time. |
-| Faults, after the rest | 15 | 2.7 s for the two D-label faults of ux_and4_2, the faults check of the same signoff run |
+| Build and extract the cells | 4 | 3 s for the two drawn cells and the extraction of them and their hd counterparts |
+| Characterise 9 cells and their hd counterparts at two corners | 10 | 100 s for the two drawn cells and their hd counterparts. The slowest single run was ux_and4_2 at ss (about 45 s an arc), and the four cells took 12 min of ngspice time in all. |
+| Two block runs | 6 | not built yet |
+| Unit tests | 2 | 9 s for 269 cases |
+| signoff run without faults, pulse bench included | 20 | 11 s for the whole run with its two faults. The pulse bench is not built yet. |
+| Faults, after the rest | 15 | 3 s for the two D-label faults of ux_and4_2, inside the signoff run above |
 | Margin | 3 | |
-| Total | 60 | |
+| Total | 60 | 2 min 4 s |
