@@ -97,7 +97,7 @@ CI must finish within 60 minutes on the 8-core machine, and within the 120-minut
 | Step | Budget on 8 cores (min) | Measured on 8 cores |
 |---|---|---|
 | Build and extract the cells | 4 | 3 s for the two drawn cells and the extraction of them and their hd counterparts |
-| Characterise 9 cells and their hd counterparts at two corners | 10 | 100 s for the two drawn cells and their hd counterparts. The slowest single run was ux_and4_2 at ss (about 45 s an arc), and the four cells took 12 min of ngspice time in all. |
+| Characterise 9 cells and their hd counterparts at two corners | 10 | 100 s for the two drawn cells and their hd counterparts. The slowest cell was ux_and4_2 at ss, and the whole CI run used 12 min of CPU time (user time reported by `time`). |
 | Two block runs | 6 | not built yet |
 | Unit tests | 2 | 9 s for 269 cases |
 | signoff run without faults, pulse bench included | 20 | 11 s for the whole run with its two faults. The pulse bench is not built yet. |
