@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+NPROC := $(shell nproc)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -21,9 +23,17 @@ CHAR_SOURCES := $(filter-out char/datasheet.tcl,$(wildcard char/*.tcl)) char/fun
 
 VERILOG := $(NAMES:%=build/verilog/%.v)
 
-.PHONY: all cells extracted char libs verilog datasheets test unit signoff clean
+# Block: the ux variant binds our drawn cells and marks their hd
+# counterparts dont_use
+BLOCK_UX := build/block/ux/results/sky130hd/clkctrl_ux/base
+COMMITTED_LEF := $(foreach cell,$(CELLS),cells/$(cell).lef)
+UX_COUNTERPARTS := $(foreach name,$(NAMES),$(shell awk -F'\t' '$$1 == "$(name)" {print $$3}' cells/counterparts.tsv))
+TIE_CELLS := "TIEHI_CELL_AND_PORT=sky130_fd_sc_hd__conb_1 HI" "TIELO_CELL_AND_PORT=sky130_fd_sc_hd__conb_1 LO"
+BLOCK_SOURCES := block/rtl/clkctrl.v block/bind_ux.v $(wildcard block/flow/*)
 
-all: cells char libs verilog
+.PHONY: all cells extracted char libs verilog datasheets block skew test unit signoff clean
+
+all: cells char libs verilog block skew
 
 cells: $(GDS)
 
@@ -77,6 +87,33 @@ $(foreach cell,$(CELLS),$(eval $(call VERILOG_RULE,$(cell))))
 datasheets: $(RESULTS) $(GDS)
 	tclsh char/datasheet.tcl page $(NAMES)
 	tclsh char/datasheet.tcl reference $(HD_CELLS)
+
+# One flow run in its own folder with a fixed seed. The tie cells go on the
+# command line, because the platform sets them after the design config.
+block: $(BLOCK_UX)/6_final.odb build/block/ux/binding.txt
+$(BLOCK_UX)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(COMMITTED_LEF) lib/uxen__tt_025C_1v80.lib
+	rm -rf build/block/ux
+	mkdir -p build/block/ux
+	cd build/block/ux && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/flow/config.mk \
+		VARIANT=ux UX_ROOT=$(CURDIR) NUM_CORES=$(NPROC) \
+		UX_LEFS="$(abspath $(COMMITTED_LEF))" UX_GDS="$(abspath $(GDS))" UX_COUNTERPARTS="$(UX_COUNTERPARTS)" \
+		$(TIE_CELLS) > ../ux.log 2>&1 || { tail -40 ../ux.log; exit 1; }
+	@test -f $@ || { echo "the flow wrote no $@"; exit 1; }
+
+build/block/ux/binding.txt: $(BLOCK_UX)/6_final.odb block/check_binding.tcl cells/counterparts.tsv
+	tclsh block/check_binding.tcl $(BLOCK_UX)/6_final.v block/rtl/clkctrl.v block/bind_ux.v \
+		cells/counterparts.tsv cells > $@ || { cat $@; exit 1; }
+	@cat $@
+
+# Rise and fall arrival at clk_out at ss; a miss of the budget is listed in
+# signoff/pending, so only a report without its verdict fails here
+SS_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib lib/uxen__ss_100C_1v60.lib
+skew: build/block/ux/skew.txt
+build/block/ux/skew.txt: $(BLOCK_UX)/6_final.odb block/skew.tcl block/skew_verdict.tcl lib/uxen__ss_100C_1v60.lib
+	SKEW_RESULTS=$(BLOCK_UX) SKEW_LIBS="$(SS_LIBS)" sta -no_init -exit block/skew.tcl > $@.log 2>&1
+	@grep "^skew:" $@.log > $@ || true
+	@grep -q "^skew: worst" $@ || { cat $@.log; exit 1; }
+	@cat $@
 
 unit: cells
 	PYTHON_EXE=$(PYTHON_EXE) tclsh tests/run.tcl

@@ -1,6 +1,6 @@
 # Clock-control block
 
-The block divides clk_a by 1, 2, 4 or 8 and switches glitch-free between that clock and clk_b, which is unrelated to it. It is not built yet. This note holds the rules that its RTL and its pulse bench must follow, including the three cases of the second review of the plan, which the switch study in block/study showed on the planned logic.
+The block divides clk_a by 1, 2, 4 or 8 and switches glitch-free between that clock and clk_b, which is unrelated to it. Its RTL is block/rtl/clkctrl.v, and every cell of the clock path and of the switch is instantiated by name through a wrapper module, so that the same RTL maps onto our cells (block/bind_ux.v) or onto hd alone (block/bind_hd.v). This note also holds the rules that the RTL and the pulse bench follow, including the three cases of the second review of the plan, which the switch study in block/study showed on the planned logic.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -10,6 +10,30 @@ The block divides clk_a by 1, 2, 4 or 8 and switches glitch-free between that cl
 | div[1:0] | input | Divide ratio of A: 1, 2, 4 or 8; changed only while rst_n is low |
 | sel | input | 0 selects divided A, 1 selects B; asynchronous to both clocks |
 | clk_out | output | Selected clock |
+
+## Bound cells
+
+Each wrapper holds one cell named u, so a bound instance is named b_NAME.u in the flattened netlist. Where a ux cell is not drawn yet, bind_ux.v binds its hd counterpart and signoff/pending says so.
+
+| Instance | Wrapper | ux binding today | Role |
+|---|---|---|---|
+| b_tie | cc_conb | sky130_fd_sc_hd__conb_1 | HI ties the unused NAND4 inputs |
+| b_clk_a_inv | cc_inv | sky130_fd_sc_hd__clkinv_2 | clk_a_n for the control flops, which hd has no unreset falling-edge flop for |
+| b_count_0, b_count_1, b_count_2 | cc_dfrtp | sky130_fd_sc_hd__dfrtp_1 | 3-bit counter on rising clk_a, cleared by the clear |
+| b_div_mux | cc_mux2 | sky130_fd_sc_hd__mux2_1 | Raw clk_a at ratio 1, otherwise the counter tap (side A's clock) |
+| b_req_a, b_req_b | cc_and4 | ux_and4_2 | Request terms |
+| b_dly_a1, b_dly_b1 | cc_dly | sky130_fd_sc_hd__dlygate4sd3_1 | Delay on each first stage's feedback to the other side |
+| b_stage_a1, b_stage_a2 | cc_dfrtn | sky130_fd_sc_hd__dfrtn_1 | Side A's stages on falling clk_div; a2 is A's enable |
+| b_stage_b1, b_stage_b2 | cc_dfrtn | sky130_fd_sc_hd__dfrtn_1 | Side B's stages on falling clk_b; b2 is B's enable |
+| b_gate_a, b_gate_b | cc_nand4 | ux_nand4_1 | Gate each clock with its enable (clock on D, enable on C) |
+| b_combine | cc_nand4 | ux_nand4_1 | Second NAND of the NAND-NAND combine |
+| b_out | cc_buf | sky130_fd_sc_hd__clkbuf_4 | Drives clk_out |
+
+The synchronisers, the held select, the quiet detection, run, the clear, the div register and the tap select for ratios 2, 4 and 8 are plain RTL that Yosys maps to hd cells. The tap select is therefore in the clock path at those ratios, and its select changes only while every tap is low.
+
+## Start-up
+
+The quiet term counts an unknown stage as quiet, so in RTL simulation the first clear arrives about five clk_a falls into the first reset and makes the counter, the div register and all four stages known. In silicon no stage is unknown, so the clear still waits for the drain. The four stages also take the clear on RESET_B, which reaches only stages already seen low. rst_n must stay low, with both clocks running, until the first clear.
 
 ## Switch
 
@@ -23,6 +47,26 @@ Each side passes its request through two flops on the falling edge of its own cl
 ## Pulse bench
 
 Besides the plan's 16 phase offsets, four flip-backs and one reset in mid-switch, the bench must sweep sel across the clk_a edge that captures A's first request against clk_b falls just after it, sweep clk_a's falling edge across the handover clk_b edge of a flip-back, and assert rst_n while each selected clock is high. In the study only these sweeps found the first two cases every time, and only a reset during a high phase showed the third.
+
+## Flow
+
+`make block` runs the flow scripts in $FLOW_HOME on the sky130hd platform in build/block/ux, with a fixed seed (OR_SEED 17), our committed LEF, our tt Liberty and our GDS added, and the hd counterparts of our drawn cells marked dont_use (block/flow/config.mk). The tie cells are given on the make command line, because the platform sets them after the design configuration is read.
+
+- block/flow/keep_bound.tcl connects the supplies of every bound instance and sets dont_touch on it before floorplan and before global placement, because global_connect skips a dont_touch instance and the floorplan's timing repair could otherwise resize a bound cell.
+- CTS must rewire the clock pins of bound flops and clock gates, which a dont_touch instance refuses, so block/flow/release_bound.tcl releases them for CTS alone and keep_bound.tcl keeps them again after it. The bound clock inverter stays kept, because repair_clock_inverters would replace it by one clone per register, and CTS builds trees only on clk_b and side A's clock, not on clk_a, which feeds that inverter. CTS timing repair is skipped.
+- block/flow/clkctrl.sdc declares the two source clocks asynchronous, takes sel, rst_n and div as asynchronous inputs, and removes two kinds of path that the switch makes safe by construction: the clear's release of the stages, which have D = Q = 0 then, and the D input of each side's first stage, which is a synchroniser of the other side's state.
+- After routing, block/check_binding.tcl reads the routed netlist and requires every b_* instance with the cell that bind_ux.v gives it, and no hd counterpart of a drawn ux cell anywhere. signoff's routed check then runs DRC and LVS on the routed GDS.
+
+## Skew at ss
+
+`make skew` times the routed netlist with its SPEF at ss (the kit's ss Liberty and ours) in OpenSTA, with the divider bypassed and one side enabled at a time, and reports the rise and fall arrival at clk_out from each source clock (block/skew.tcl). The budget for rise less fall is 0.25 ns. The figures below come from `make block skew` run on the sources of the commit that added this table, and CI prints the same report on every run.
+
+| Source | Rise (ns) | Fall (ns) | Difference (ns) |
+|---|---|---|---|
+| clk_a | 1.180 | 1.646 | -0.467 |
+| clk_b | 0.870 | 0.906 | -0.035 |
+
+The clk_a path misses the budget. Its bound sky130_fd_sc_hd__mux2_1 rises in 0.26 ns and falls in 0.69 ns, and the rest of the path is within 0.04 ns of balanced. The miss stands in signoff/pending until ux_clkmux2_1 is drawn.
 
 ## Study figures
 
