@@ -88,13 +88,14 @@ datasheets: $(RESULTS) $(GDS)
 	tclsh char/datasheet.tcl page $(NAMES)
 	tclsh char/datasheet.tcl reference $(HD_CELLS)
 
-# One flow run in its own folder with a fixed seed. The tie cells go on the
+# One flow run in its own folder with a fixed seed, serial at the top level
+# because the flow's own Makefile is not written for -j. The tie cells go on the
 # command line, because the platform sets them after the design config.
 block: $(BLOCK_UX)/6_final.odb build/block/ux/binding.txt
 $(BLOCK_UX)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(COMMITTED_LEF) lib/uxen__tt_025C_1v80.lib
 	rm -rf build/block/ux
 	mkdir -p build/block/ux
-	cd build/block/ux && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/flow/config.mk \
+	cd build/block/ux && $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/flow/config.mk \
 		VARIANT=ux UX_ROOT=$(CURDIR) NUM_CORES=$(NPROC) \
 		UX_LEFS="$(abspath $(COMMITTED_LEF))" UX_GDS="$(abspath $(GDS))" UX_COUNTERPARTS="$(UX_COUNTERPARTS)" \
 		$(TIE_CELLS) > ../ux.log 2>&1 || { tail -40 ../ux.log; exit 1; }

@@ -54,22 +54,22 @@ Findings
      - sel flips to B and back before the switch completes. Side A requests again while B's first stage still holds a request, both enables are high together, and clk_out has a 1.8 ns low pulse (0.36 of the half-period).
      - high
      - Each side's request also needs both stages of the other side low. It becomes a four-input term of sel, the two other stages and rst_n, built from ux_and4_2 and ux_nand4_1. The pulse bench adds toggle-back cases and a reset in mid-switch.
-     - Pulse bench toggle-back cases, not built yet. ux_and4_2 and ux_nand4_1 are drawn, and the spec row switch_min_pulse is open in signoff.
+     - block/rtl/clkctrl.v builds each request with ux_and4_2 from the held select, the other side's delayed first stage, the other side's enable and run. The RTL bench (block/tb, tests/block_rtl.test.tcl) flips sel back before a switch completes at ratios 1 and 4 and passes with both bindings, on zero-delay models. The pulse bench on the extracted block is not built yet, and the spec row switch_min_pulse is open in signoff.
    * - R8
      - At ss the hd clock path through mux2_1, and2_1, or2_1 and clkbuf_4 rises in 1.07 ns and falls in 1.90 ns. Every low pulse at divide-by-1 is then 4.17 ns, a ratio of 0.83 against the 0.9 required. NAND-NAND gating gives 0.957.
      - high
      - A rise-fall skew budget of 0.25 ns at ss on the clock path, a NAND-NAND combine bound by name, clock cells sized for balanced edges, and an OpenSTA skew report before the pulse bench.
-     - OpenSTA skew report on the routed block and the pulse bench at ss, not built yet.
+     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. clk_b's path differs by 0.035 ns. clk_a's differs by 0.467 ns, because the bound hd mux2_1 rises in 0.26 ns and falls in 0.69 ns, and the miss stands in signoff/pending until ux_clkmux2_1 is drawn. The pulse bench is not built yet.
    * - R9
      - Global placement runs remove_buffers, which deleted the delay cell and the clk_out buffer of a probe block. The routed check would then fail on ux_dly4_1.
      - high
      - A PRE_GLOBAL_PLACE_TCL hook sets dont_touch on every bound instance, and a check after routing requires every bound instance to keep its master.
-     - Post-route binding check, not built yet.
+     - block/flow/keep_bound.tcl sets dont_touch before floorplan and before global placement, after connecting the supplies, because global_connect skips a dont_touch instance. block/check_binding.tcl found all 18 bound instances with their cells in the routed netlist. An earlier run that released the bound clock inverter for CTS lost it to repair_clock_inverters, and the check reported it missing. tests/binding.test.tcl covers a lost instance, a swapped master, an hd counterpart, a garbled netlist and a missing one.
    * - R10
      - TIEHI_CELL_AND_PORT set in the design configuration is overridden by the platform configuration, which is read later, and the flow still uses sky130_fd_sc_hd__conb_1.
      - medium
      - The ux variant passes the tie cells on the make command line, and the ux netlist may hold no hd counterpart of a ux cell.
-     - Post-route binding check, not built yet.
+     - The Makefile passes TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT on the flow's command line, and block/check_binding.tcl rejects any instance of nand4_1 or and4_2 in the routed ux netlist. The tie cell is still sky130_fd_sc_hd__conb_1, because ux_conb_1 is not drawn yet.
    * - R11
      - Dropping one nfet from a four-high stage of a dlygate-like cell changes cell_fall by -8.4% at light load but only by -4.1 to -5.0% at 124.5 fF. signoff may draw that column, and the fault would be caught by chance.
      - medium
@@ -99,7 +99,7 @@ Findings
 Second review
 -------------
 
-A second review of the plan raised three cases against the switch by reading it. We ran each one on a behavioural model of the planned switch and of a corrected one (block/study, ``sh block/study/run.sh``, ratio 1, gate 0.2 ns, clock-to-Q 0.4 ns, delay cell 1.0 ns). All three held for the plan. The block is not built yet, so each case stands in signoff/pending and its rule is in doc/block.md.
+A second review of the plan raised three cases against the switch by reading it. We ran each one on a behavioural model of the planned switch and of a corrected one (block/study, ``sh block/study/run.sh``, ratio 1, gate 0.2 ns, clock-to-Q 0.4 ns, delay cell 1.0 ns). All three held for the plan. The block RTL now follows the corrected scheme (doc/block.md), and its RTL bench runs each case and both window sweeps, on zero-delay models. The pulse bench on the extracted block, which will show the cases with real delays, is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -112,12 +112,12 @@ A second review of the plan raised three cases against the switch by reading it.
    * - 1
      - sel rises just after clk_a captures A's first request, and clk_b falls while B's request is still open. Both first stages capture, both enables are high for 5.8 ns, and clk_out has a 1.05 ns low pulse.
      - sel is synchronised into the clk_a domain and held until the enable of the held value is seen.
-     - The study's case 1 entry and its window sweep of 288 runs, which pass on the corrected model. The block's pulse bench is not built yet.
+     - The study's case 1 entry and its window sweep of 288 runs, which pass on the corrected model, and the same cases in the block's RTL bench. The pulse bench on the extracted block is not built yet.
    * - 2
      - sel flips back and clk_a falls just after the clk_b edge that hands over to B. B's first stage releases A's request before B's enable blocks it, both enables are high for 2.9 ns, and clk_out has a 2.1 ns low pulse.
      - ux_dly4_1 delays the first stage's feedback instead of the enable's, and the held select stays.
-     - The study's case 2 entry and its window sweep of 41 runs, which pass on the corrected model. The block's pulse bench is not built yet.
+     - The study's case 2 entry and its window sweep of 41 runs, which pass on the corrected model, and the same cases in the block's RTL bench. The pulse bench on the extracted block is not built yet.
    * - 3
      - rst_n falls 1 ns after the selected clock rises and clears the enable while the clock is high, giving a 1.4 ns pulse, and the counter is cleared while its enable is high.
      - rst_n only removes the requests, and the counter clear and the div load follow once all four stages are low.
-     - The study's reset entries and its reset sweep of 64 runs, which pass on the corrected model. The block's pulse bench is not built yet.
+     - The study's reset entries and its reset sweep of 64 runs, which pass on the corrected model, and the block's RTL bench, which resets while each selected clock is high at every ratio. The pulse bench on the extracted block is not built yet.
