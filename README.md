@@ -4,7 +4,7 @@ Uxen is a small standard-cell library for SKY130 and one clock-control block bui
 
 Each cell keeps the pin names and port order of its hd counterpart and can replace that cell in a netlist by name. No cell may be wider than its counterpart. A wider cell is printed on the width list and does not fail CI.
 
-The block divides one source clock by 1, 2, 4 or 8 and switches glitch-free between that clock and a second, unrelated clock. Its four-input enable terms, clock gating and delay padding use our cells, and the rest of its logic comes from hd. The block is not built yet.
+The block divides one source clock by 1, 2, 4 or 8 and switches glitch-free between that clock and a second, unrelated clock. Its four-input request terms and its NAND-NAND clock gating use our cells, the cells of the plan that are not drawn yet are bound to their hd counterparts for now, and the rest of its logic comes from hd. doc/block.md describes it, and `make block` places and routes it.
 
 ## Cells
 
@@ -55,6 +55,8 @@ make test
 ```
 
 `make` builds every drawn cell and its views. One batch Magic run per cell writes build/gds/CELL.gds and build/lef/CELL.lef, with its log in build/log/CELL.log. `signoff extract` then writes the extracted netlists of our cells and of their hd counterparts, the characteriser runs on them, and the Liberty files and Verilog models are written to build/lib and build/verilog. Each of these must equal its committed copy (cells/FUNCTION/CELL.lef, cells/FUNCTION/CELL.v, lib/uxen__CORNER.lib), and signoff's rebuilt check compares them, the Liberty figures within 1%.
+
+`make` also runs the block through the flow scripts in $FLOW_HOME (build/block/ux), checks that every bound instance kept its cell (build/block/ux/binding.txt) and writes the OpenSTA skew report at ss (build/block/ux/skew.txt). signoff's routed check runs DRC and LVS on the routed GDS.
 
 `make datasheets` writes doc/datasheets/CELL.md with a layout picture and doc/hd_reference.md from the characterisation results. The pages are committed and are not rebuilt in CI.
 
