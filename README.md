@@ -94,7 +94,7 @@ tests/check_bands.py reads a written GDS with KLayout and compares its nwell, ns
 
 ## CI budget
 
-CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed on this 8-core machine for a fresh clone of commit 82bb6e8 with an empty HOME, 3 min 56 s in all, while two other simulation jobs shared the cores. No run on a 2-core machine has been made.
+CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed on this 8-core machine for a fresh clone of commit 3c2722f with an empty HOME, 3 min 56 s in all, while two other simulation jobs shared the cores. No run on a 2-core machine has been made.
 
 | Step | Budget on 8 cores (min) | Measured on 8 cores |
 |---|---|---|
