@@ -93,13 +93,23 @@ proc specify::arcs {text cell} {
             if {$rise eq "" || $fall eq ""} {
                 error "table of $cell $related to $output has no point $slew_index, $load_index"
             }
-            lappend arcs [list $related $output $rise $fall [index $timing 1] [index $timing 2]]
+            set when ""
+            regexp {when : "([^"]+)"} $timing -> when
+            lappend arcs [list $related $output $rise $fall [index $timing 1] [index $timing 2] $when]
         }
     }
     if {[llength $arcs] == 0} {
         error "no timing arcs for $cell"
     }
     return $arcs
+}
+
+# Liberty when-condition as a Verilog expression
+proc specify::condition {when} {
+    if {![regexp {^!?[A-Za-z_]\w*(&!?[A-Za-z_]\w*)*$} $when]} {
+        error "unsupported when condition \"$when\""
+    }
+    return [join [split $when &] " & "]
 }
 
 proc specify::generate {liberty source output} {
@@ -139,8 +149,12 @@ proc specify::generate {liberty source output} {
     set block [list "    $begin from [file tail $liberty] at $slew ns input slew and $load pF load; do not edit." \
         "    specify"]
     foreach arc $arcs {
-        lassign $arc related out rise fall
-        lappend block [format "        (%s => %s) = (%.3f, %.3f);" $related $out $rise $fall]
+        lassign $arc related out rise fall - - when
+        set path [format "(%s => %s) = (%.3f, %.3f);" $related $out $rise $fall]
+        if {$when ne ""} {
+            set path "if ([condition $when]) $path"
+        }
+        lappend block "        $path"
     }
     lappend block "    endspecify" "    $end"
     set at [string last "endmodule" $verilog]

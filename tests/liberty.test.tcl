@@ -487,3 +487,12 @@ t::fails specify_garbled_value {garbled value "0.7O1000" in cell_fall} {
 t::fails specify_no_endmodule {no endmodule in *no_endmodule.v} {
     liberty_test::generate $liberty_test::tiny [file join $liberty_test::cases no_endmodule.v] no_endmodule
 }
+
+# STATE-DEPENDENT PATHS
+
+t::case specify_when_becomes_if {
+    expr {[specify::condition "!A0&A1"] eq "!A0 & A1"}
+}
+t::fails specify_when_garbled "unsupported when condition*" {
+    specify::condition "A0|(A1"
+}
