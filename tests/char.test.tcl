@@ -466,22 +466,22 @@ t::fails models_unknown {no section tt_m in *} {
 # LEAKAGE PRINTS
 
 t::case prints_good {
-    set values [char::read_prints [char_test::case_file prints_good.log] 3]
+    set values [char::read_prints [char_test::case_file prints_good.out] 3]
     char_test::all_near $values {-1.98083e-11 -2.66032e-11 -3.519e-10} 1e-20
 }
 t::case prints_fewer_than_logged {
-    set values [char::read_prints [char_test::case_file prints_good.log] 2]
+    set values [char::read_prints [char_test::case_file prints_good.out] 2]
     char_test::all_near $values {-1.98083e-11 -2.66032e-11} 1e-20
 }
 t::fails prints_one_past_logged {no leakage result for copy 3 in *} {
-    char::read_prints [char_test::case_file prints_good.log] 4
+    char::read_prints [char_test::case_file prints_good.out] 4
 }
 t::fails prints_missing_copy {no leakage result for copy 1 in *} {
-    char::read_prints [char_test::case_file prints_gap.log] 3
+    char::read_prints [char_test::case_file prints_gap.out] 3
 }
 t::fails prints_cut_value {garbled leakage result "i(vdd2)" for copy 1 in *} {
-    char::read_prints [char_test::case_file prints_cut_value.log] 3
+    char::read_prints [char_test::case_file prints_cut_value.out] 3
 }
 t::fails prints_nan_value {garbled leakage result "nan" for copy 1 in *} {
-    char::read_prints [char_test::case_file prints_nan_value.log] 3
+    char::read_prints [char_test::case_file prints_nan_value.out] 3
 }

@@ -6,7 +6,7 @@ namespace eval dly4_load {
 
 # A stand-in ux_dly4_1 that charges its output through rise_ohms and
 # discharges it through fall_ohms, switched at half the supply, so each
-# delay step is ln 2 R dC by hand.
+# delay step is ln 2 R dC in closed form.
 proc dly4_load::run {name rise_ohms fall_ohms {with_cell 1}} {
     variable deck
     set dir [t::rundir dly4_load_$name]
