@@ -1,5 +1,7 @@
 # BLOCK RTL BENCH
 
+source [file join $t::root tests bench_log.tcl]
+
 namespace eval block_rtl {
     variable script [file join $t::root block tb run.sh]
     variable dir [t::rundir block_rtl]
@@ -29,68 +31,19 @@ proc block_rtl::limit_ps {ratio} {
     expr {min(5000 * $ratio, 6850)}
 }
 
-# Entries of one bench log as a dict by name, checked against its closing line
-proc block_rtl::parse {path} {
-    variable pattern
-    variable fields
-    if {![file exists $path]} {
-        error "no simulator output: $path"
+# Verdict that an entry's figures call for at its ratio
+proc block_rtl::judge {name values path} {
+    dict with values {}
+    if {$ratio ni {1 2 4 8}} {
+        error "entry $name has ratio $ratio in $path"
     }
-    set fh [open $path]
-    set lines [split [string trimright [read $fh] \n] \n]
-    close $fh
-
-    set entries [dict create]
-    set closing ""
-    foreach line $lines {
-        if {$closing ne ""} {
-            error "line after the closing line in $path: $line"
-        }
-        if {[regexp $pattern $line -> name {*}$fields]} {
-            if {[dict exists $entries $name]} {
-                error "entry $name twice in $path"
-            }
-            if {$ratio ni {1 2 4 8}} {
-                error "entry $name has ratio $ratio in $path"
-            }
-            set limit [limit_ps $ratio]
-            set shortest_ps [expr {round($shortest_ns * 1000)}]
-            if {$pulses > 0 && abs($min_ratio - double($shortest_ps) / $limit) > 0.00006} {
-                error "entry $name gives min_ratio $min_ratio for $shortest_ns ns at ratio $ratio in $path"
-            }
-            set ok [expr {$pulses > 0 && $shortest_ps >= $limit && !$overlap && !$clear_while_enabled
-                && !$unknown && $timeouts == 0 && $period_errors == 0}]
-            if {$ok != ($verdict eq "PASS")} {
-                error "entry $name says $verdict against its own figures in $path"
-            }
-            set values [dict create]
-            foreach field $fields {
-                dict set values $field [set $field]
-            }
-            dict set entries $name $values
-        } elseif {[regexp {^([0-9]+) passed, ([0-9]+) failed$} $line -> said_passed said_failed]} {
-            set closing [list $said_passed $said_failed]
-        } else {
-            error "unparsed line in $path: $line"
-        }
+    set limit [limit_ps $ratio]
+    set shortest_ps [expr {round($shortest_ns * 1000)}]
+    if {$pulses > 0 && abs($min_ratio - double($shortest_ps) / $limit) > 0.00006} {
+        error "entry $name gives min_ratio $min_ratio for $shortest_ns ns at ratio $ratio in $path"
     }
-    if {$closing eq ""} {
-        error "no closing line in $path"
-    }
-
-    set passed 0
-    set failed 0
-    dict for {name values} $entries {
-        if {[dict get $values verdict] eq "PASS"} {
-            incr passed
-        } else {
-            incr failed
-        }
-    }
-    if {[list $passed $failed] ne $closing} {
-        error "closing line says [join $closing /] passed/failed, entries give $passed/$failed in $path"
-    }
-    return [list $entries $closing]
+    expr {$pulses > 0 && $shortest_ps >= $limit && !$overlap && !$clear_while_enabled
+        && !$unknown && $timeouts == 0 && $period_errors == 0}
 }
 
 # Compiles and runs the bench once for a binding; returns "" or the failure
@@ -118,27 +71,12 @@ proc block_rtl::log {binding} {
         error "bench with $binding failed to run: [string range $output end-600 end]"
     }
     if {![dict exists $logs $binding]} {
-        dict set logs $binding [parse [file join $dir $binding.log]]
+        dict set logs $binding [bench_log::parse block_rtl [file join $dir $binding.log]]
     }
     return [dict get $logs $binding]
 }
 
-proc block_rtl::entry {binding name} {
-    set entries [lindex [log $binding] 0]
-    if {![dict exists $entries $name]} {
-        error "no result for $name in the $binding log"
-    }
-    return [dict get $entries $name]
-}
-
-proc block_rtl::write {name text} {
-    variable dir
-    set path [file join $dir $name]
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-    return $path
-}
+interp alias {} block_rtl::entry {} bench_log::entry block_rtl
 
 # Binding file with one wrapper module left out
 proc block_rtl::without {wrapper} {
@@ -148,7 +86,7 @@ proc block_rtl::without {wrapper} {
     if {![regexp -indices "module $wrapper \\(.*?endmodule\n" $text span]} {
         error "no module $wrapper in bind_ux.v"
     }
-    return [write bind_no_$wrapper.v [string replace $text {*}$span ""]]
+    return [bench_log::write block_rtl bind_no_$wrapper.v [string replace $text {*}$span ""]]
 }
 
 # EVERY ENTRY PASSES WITH BOTH BINDINGS
@@ -208,104 +146,33 @@ foreach wrapper $block_rtl::wrappers {
 
 # MEASUREMENT ON HAND-MADE WAVEFORMS
 
-t::case block_rtl.known_at_limit_passes {
-    set r [block_rtl::entry known known_at_limit]
-    expr {[dict get $r shortest_ns] == 5.0 && [dict get $r verdict] eq "PASS"}
-}
-t::case block_rtl.known_just_under_fails {
-    set r [block_rtl::entry known known_just_under]
-    expr {[dict get $r shortest_ns] == 4.999 && [dict get $r verdict] eq "FAIL"}
-}
-t::case block_rtl.known_ratio_2_limit_is_b {
-    set r [block_rtl::entry known known_ratio_2_at_limit]
-    expr {[dict get $r shortest_ns] == 6.85 && [dict get $r min_ratio] == 1.0 && [dict get $r verdict] eq "PASS"}
-}
-t::case block_rtl.known_ratio_2_just_under_fails {
-    set r [block_rtl::entry known known_ratio_2_just_under]
-    expr {[dict get $r shortest_ns] == 6.849 && [dict get $r verdict] eq "FAIL"}
-}
-t::case block_rtl.known_shortest_first {
-    expr {[dict get [block_rtl::entry known known_shortest_first] shortest_ns] == 5.2}
-}
-t::case block_rtl.known_shortest_last {
-    expr {[dict get [block_rtl::entry known known_shortest_last] shortest_ns] == 5.2}
-}
-t::case block_rtl.known_short_low_fails {
-    set r [block_rtl::entry known known_short_low]
-    expr {[dict get $r shortest_ns] == 1.0 && [dict get $r verdict] eq "FAIL"}
-}
-t::case block_rtl.known_before_first_clock_ignored {
-    set r [block_rtl::entry known known_before_first_clock]
-    expr {[dict get $r pulses] == 3 && [dict get $r verdict] eq "PASS"}
-}
-t::case block_rtl.known_overlap_fails {
-    set r [block_rtl::entry known known_overlap]
-    expr {[dict get $r overlap] == 1 && [dict get $r overlap_ns] == 0.1 && [dict get $r verdict] eq "FAIL"}
-}
-t::case block_rtl.known_unknown_fails {
-    set r [block_rtl::entry known known_unknown]
-    expr {[dict get $r unknown] == 1 && [dict get $r verdict] eq "FAIL"}
-}
-t::case block_rtl.known_clear_while_enabled_fails {
-    set r [block_rtl::entry known known_clear_while_enabled]
-    expr {[dict get $r clear_while_enabled] == 1 && [dict get $r verdict] eq "FAIL"}
-}
-t::case block_rtl.known_no_pulses_fails {
-    set r [block_rtl::entry known known_no_pulses]
-    expr {[dict get $r pulses] == 0 && [dict get $r verdict] eq "FAIL"}
-}
-t::case block_rtl.known_periods_pass {
-    set r [block_rtl::entry known known_periods]
-    expr {[dict get $r periods] == 8 && [dict get $r period_errors] == 0 && [dict get $r verdict] eq "PASS"}
-}
-t::case block_rtl.known_period_off_fails {
-    set r [block_rtl::entry known known_period_off]
-    expr {[dict get $r periods] == 8 && [dict get $r period_errors] == 1 && [dict get $r verdict] eq "FAIL"}
+bench_log::figure_cases block_rtl known {
+    known_at_limit_passes               known_at_limit              {shortest_ns == 5.0 verdict eq PASS}
+    known_just_under_fails              known_just_under            {shortest_ns == 4.999 verdict eq FAIL}
+    known_ratio_2_limit_is_b            known_ratio_2_at_limit      {shortest_ns == 6.85 min_ratio == 1.0 verdict eq PASS}
+    known_ratio_2_just_under_fails      known_ratio_2_just_under    {shortest_ns == 6.849 verdict eq FAIL}
+    known_shortest_first                known_shortest_first        {shortest_ns == 5.2}
+    known_shortest_last                 known_shortest_last         {shortest_ns == 5.2}
+    known_short_low_fails               known_short_low             {shortest_ns == 1.0 verdict eq FAIL}
+    known_before_first_clock_ignored    known_before_first_clock    {pulses == 3 verdict eq PASS}
+    known_overlap_fails                 known_overlap               {overlap == 1 overlap_ns == 0.1 verdict eq FAIL}
+    known_unknown_fails                 known_unknown               {unknown == 1 verdict eq FAIL}
+    known_clear_while_enabled_fails     known_clear_while_enabled   {clear_while_enabled == 1 verdict eq FAIL}
+    known_no_pulses_fails               known_no_pulses             {pulses == 0 verdict eq FAIL}
+    known_periods_pass                  known_periods               {periods == 8 period_errors == 0 verdict eq PASS}
+    known_period_off_fails              known_period_off            {periods == 8 period_errors == 1 verdict eq FAIL}
 }
 
 # LOG READER
 
 set block_rtl::good_line "RESULT one ratio 2 min_ratio 1.0000 shortest_ns 6.850 at_ns 12.000 pulses 4 overlap 0 overlap_ns 0.000 clear_while_enabled 0 unknown 0 timeouts 0 periods 8 period_errors 0 PASS"
 
-t::case block_rtl.reader_good {
-    set path [block_rtl::write good.log "$block_rtl::good_line\n1 passed, 0 failed\n"]
-    expr {[lindex [block_rtl::parse $path] 1] eq {1 0}}
-}
-t::fails block_rtl.reader_missing_output "no simulator output*" {
-    block_rtl::parse [file join $block_rtl::dir absent.log]
-}
-t::fails block_rtl.reader_garbled_figure "unparsed line*" {
-    block_rtl::parse [block_rtl::write garbled.log \
-        "[string map {6.850 6.8S0} $block_rtl::good_line]\n1 passed, 0 failed\n"]
-}
-t::fails block_rtl.reader_stray_line "unparsed line*" {
-    block_rtl::parse [block_rtl::write stray.log \
-        "$block_rtl::good_line\nwatchdog: simulation did not finish\n"]
-}
-t::fails block_rtl.reader_no_closing_line "no closing line*" {
-    block_rtl::parse [block_rtl::write open.log "$block_rtl::good_line\n"]
-}
-t::fails block_rtl.reader_empty "no closing line*" {
-    block_rtl::parse [block_rtl::write empty.log ""]
-}
-t::fails block_rtl.reader_count_mismatch "closing line says*" {
-    block_rtl::parse [block_rtl::write count.log "$block_rtl::good_line\n2 passed, 0 failed\n"]
-}
-t::fails block_rtl.reader_bad_ratio "*has ratio 3*" {
-    block_rtl::parse [block_rtl::write ratio.log \
-        "[string map {{ratio 2 } {ratio 3 }} $block_rtl::good_line]\n1 passed, 0 failed\n"]
-}
-t::fails block_rtl.reader_min_ratio_against_shortest "*gives min_ratio*" {
-    block_rtl::parse [block_rtl::write min_ratio.log \
-        "[string map {{min_ratio 1.0000} {min_ratio 1.2000}} $block_rtl::good_line]\n1 passed, 0 failed\n"]
-}
-t::fails block_rtl.reader_verdict_against_figures "*against its own figures*" {
-    block_rtl::parse [block_rtl::write verdict.log \
-        "[string map {{period_errors 0} {period_errors 1}} $block_rtl::good_line]\n1 passed, 0 failed\n"]
-}
-t::fails block_rtl.reader_just_under_as_pass "*against its own figures*" {
-    block_rtl::parse [block_rtl::write under.log \
-        "[string map {{min_ratio 1.0000 shortest_ns 6.850} {min_ratio 0.9999 shortest_ns 6.849}} $block_rtl::good_line]\n1 passed, 0 failed\n"]
+bench_log::reader_cases block_rtl $block_rtl::good_line {6.850 6.8S0}
+bench_log::altered_line_cases block_rtl $block_rtl::good_line {
+    reader_bad_ratio                    {{ratio 2 } {ratio 3 }}                     "*has ratio 3*"
+    reader_min_ratio_against_shortest   {{min_ratio 1.0000} {min_ratio 1.2000}}     "*gives min_ratio*"
+    reader_verdict_against_figures      {{period_errors 0} {period_errors 1}}       "*against its own figures*"
+    reader_just_under_as_pass           {{min_ratio 1.0000 shortest_ns 6.850} {min_ratio 0.9999 shortest_ns 6.849}} "*against its own figures*"
 }
 t::fails block_rtl.reader_missing_entry "no result for*" {
     block_rtl::entry ux no_such_entry

@@ -22,6 +22,6 @@ esac
 name=$(basename "$1" .v)
 
 rm -f "$out/$name.vvp" "$out/$name.log"
-iverilog -g2012 $defines -o "$out/$name.vvp" $sources "$here/clkctrl_tb.v" > "$out/$name.compile.log" 2>&1 \
+iverilog -g2012 -I "$here" $defines -o "$out/$name.vvp" $sources "$here/clkctrl_tb.v" > "$out/$name.compile.log" 2>&1 \
     || { cat "$out/$name.compile.log" >&2; exit 1; }
 vvp -n "$out/$name.vvp" > "$out/$name.log"

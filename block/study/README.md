@@ -37,7 +37,7 @@ The divider is not modelled. The 3-bit counter, the div register and ux_clkmux2_
 
 ## Testbench
 
-switch_tb.v instantiates switch_plan, or switch_fixed when FIXED is defined. The clocks are generated with an adjustable next falling edge, so an idle side's clock can be moved to place an edge exactly where a case needs it. Each entry starts from a drained reset.
+switch_tb.v instantiates switch_plan, or switch_fixed when FIXED is defined, and takes the clocks, the measurement and the shared cases from block/tb/pulse_checks.vh. The clocks are generated with an adjustable next falling edge, so an idle side's clock can be moved to place an edge exactly where a case needs it. Each entry starts from a drained reset.
 
 | Entry | Stimulus |
 |---|---|
