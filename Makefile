@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 # FUNCTION/CELL, one per layout source
-CELLS := nand4/ux_nand4_1 and4/ux_and4_2
+CELLS := nand4/ux_nand4_1 and4/ux_and4_2 clkmux2/ux_clkmux2_1
 NAMES := $(notdir $(CELLS))
 GDS := $(NAMES:%=build/gds/%.gds)
 LEF := $(NAMES:%=build/lef/%.lef)
@@ -14,7 +14,7 @@ SOURCES := $(wildcard tech/*.tcl) tech/template.tsv $(wildcard cells/*/*.tcl)
 
 # Characterisation: our cells and their hd counterparts, at both corners
 CORNERS := tt_025C_1v80 ss_100C_1v60
-HD_CELLS := sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__and4_2
+HD_CELLS := sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__and4_2 sky130_fd_sc_hd__mux2_1
 CHAR_CELLS := $(NAMES) $(HD_CELLS)
 # Slowest runs first, so that make does not end on one long run
 RESULTS := $(foreach corner,ss_100C_1v60 tt_025C_1v80,$(foreach cell,$(sort $(CHAR_CELLS)),build/char/$(corner)/$(cell)/result.tcl))

@@ -21,14 +21,13 @@ module cc_and4 (
     ux_and4_2 u (.X(X), .A(A), .B(B), .C(C), .D(D));
 endmodule
 
-// hd cell until ux_clkmux2_1 is drawn
 module cc_mux2 (
     output wire X,
     input  wire A0,
     input  wire A1,
     input  wire S
 );
-    sky130_fd_sc_hd__mux2_1 u (.X(X), .A0(A0), .A1(A1), .S(S));
+    ux_clkmux2_1 u (.X(X), .A0(A0), .A1(A1), .S(S));
 endmodule
 
 // hd cell until ux_dly4_1 is drawn
