@@ -189,7 +189,7 @@ proc datasheet::templates {path} {
 # One table of the timing or internal_power group of a cell's output that
 # belongs to the related pin: a dict of index_1, index_2, rows (lists of
 # numbers) and variables (the template's variable_1 and variable_2)
-proc datasheet::kit_table {path cell related when kind name} {
+proc datasheet::kit_table {path cell related when kind name {sense ""}} {
     set group [kit_cell $path $cell]
     set outputs [lmap pin [subgroups $group pin] {
         if {[attribute $pin direction] ne "output"} continue
@@ -203,10 +203,19 @@ proc datasheet::kit_table {path cell related when kind name} {
         set arc
     }]
     if {[llength $arcs] > 1} {
-        set arcs [lmap arc $arcs {
+        set matched [lmap arc $arcs {
             if {![dict exists [dict get $arc attributes] when] || [attribute $arc when] ne $when} continue
             set arc
         }]
+
+        # The kit splits some arcs by sense instead of by state
+        if {[llength $matched] == 0 && $sense ne ""} {
+            set matched [lmap arc $arcs {
+                if {![dict exists [dict get $arc attributes] timing_sense] || [attribute $arc timing_sense] ne $sense} continue
+                set arc
+            }]
+        }
+        set arcs $matched
     }
     if {[llength $arcs] != 1} {
         error "$cell in $path has [llength $arcs] $kind groups for $related when $when, expected one"
@@ -314,14 +323,16 @@ proc datasheet::kit_figures {result pin point} {
     variable figures
     set path [project::kit_lib [dict get $result corner]]
     set cell [dict get $result reference]
-    set when [dict get [result_arc $result $pin] when]
+    set arc [result_arc $result $pin]
+    set when [dict get $arc when]
+    set sense [dict get $arc sense]
     lassign $point slew_index load_index
     set slew [lindex [dict get $result slews] $slew_index]
     set load [lindex [dict get $result loads] $load_index]
     set values {}
     foreach name [concat $figures rise_power fall_power] {
         set kind [expr {$name in $figures ? "timing" : "internal_power"}]
-        lassign [lookup [kit_table $path $cell $pin $when $kind $name] {*}$point] kit_slew kit_load value
+        lassign [lookup [kit_table $path $cell $pin $when $kind $name $sense] {*}$point] kit_slew kit_load value
         if {abs($kit_slew - $slew) > 1e-4 * $slew || abs($kit_load - $load) > 1e-4 * $load} {
             error "$name of $cell is at $kit_slew ns, $kit_load pF in the kit, not at $slew ns, $load pF"
         }
@@ -650,6 +661,29 @@ proc datasheet::page {root cell} {
                 {Rise slew (ps)} {Fall slew (ps)} {Rise energy (fJ)} {Fall energy (fJ)} {Energy per cycle (fJ)}} $rows] ""
         }
     }
+
+    # Duty distortion of every arc at ss, mid table
+    lassign [dict get $results ss_100C_1v60] ours theirs
+    set mid [list 3 3]
+    set slew [lindex [dict get $ours slews] 3]
+    set load [lindex [dict get $ours loads] 3]
+    lappend lines "### Rise less fall at ss_100C_1v60" ""
+    lappend lines "Each arc's rise delay less its fall delay at the middle table point ([format %.4g $slew] ns, [format %.3g [expr {$load * 1000}]] fF), for $cell and for $hd on our bench. A clock path adds these up, so they are what the block's skew budget is spent on." ""
+    set rows {}
+    foreach arc [dict get $ours arcs] {
+        set pin [dict get $arc related]
+        set when [dict get $arc when]
+        set rise [point_value $ours [dict get $arc cell_rise] {*}$mid]
+        set fall [point_value $ours [dict get $arc cell_fall] {*}$mid]
+        set hd_difference "-"
+        foreach other [dict get $theirs arcs] {
+            if {[dict get $other related] eq $pin && [dict get $other when] eq $when} {
+                set hd_difference [format %+.1f [expr {1000 * ([point_value $theirs [dict get $other cell_rise] {*}$mid] - [point_value $theirs [dict get $other cell_fall] {*}$mid])}]]
+            }
+        }
+        lappend rows [list "$pin to $output" [side_text $when] [format %+.1f [expr {1000 * ($rise - $fall)}]] $hd_difference]
+    }
+    lappend lines {*}[table [list Arc Condition "$cell (ps)" "$hd, our bench (ps)"] $rows] ""
 
     # Capacitance and leakage
     lappend lines "### Input capacitance" ""
