@@ -8,7 +8,7 @@ out=${2:-$root/build/block_rtl}
 kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 mkdir -p "$out"
 
-models="$kit/primitives.v $kit/sky130_fd_sc_hd.v $root/cells/nand4/ux_nand4_1.v $root/cells/and4/ux_and4_2.v"
+models="$kit/primitives.v $kit/sky130_fd_sc_hd.v $(ls $root/cells/*/ux_*.v)"
 rtl=$root/block/rtl/clkctrl.v
 defines="-DFUNCTIONAL -DUNIT_DELAY=#1"
 case $1 in
