@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 # FUNCTION/CELL, one per layout source
-CELLS := nand4/ux_nand4_1 and4/ux_and4_2 clkmux2/ux_clkmux2_1
+CELLS := nand4/ux_nand4_1 and4/ux_and4_2 clkmux2/ux_clkmux2_1 dly4/ux_dly4_1
 NAMES := $(notdir $(CELLS))
 GDS := $(NAMES:%=build/gds/%.gds)
 LEF := $(NAMES:%=build/lef/%.lef)
@@ -14,7 +14,7 @@ SOURCES := $(wildcard tech/*.tcl) tech/template.tsv $(wildcard cells/*/*.tcl)
 
 # Characterisation: our cells and their hd counterparts, at both corners
 CORNERS := tt_025C_1v80 ss_100C_1v60
-HD_CELLS := sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__and4_2 sky130_fd_sc_hd__mux2_1
+HD_CELLS := sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__and4_2 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__dlygate4sd3_1
 CHAR_CELLS := $(NAMES) $(HD_CELLS)
 # Slowest runs first, so that make does not end on one long run
 RESULTS := $(foreach corner,ss_100C_1v60 tt_025C_1v80,$(foreach cell,$(sort $(CHAR_CELLS)),build/char/$(corner)/$(cell)/result.tcl))
@@ -61,7 +61,7 @@ build/extracted/stamp: $(GDS) $(wildcard cells/*/*.cdl) signoff/uxen.toml
 char: $(RESULTS)
 comma := ,
 space := $(subst ,, )
-build/char/rules.mk: char/char.tcl char/logic.tcl char/project.tcl char/functions.tsv
+build/char/rules.mk: Makefile char/char.tcl char/logic.tcl char/project.tcl char/functions.tsv
 	@mkdir -p build/char
 	tclsh char/char.tcl makefile $(subst $(space),$(comma),$(CORNERS)) $(subst $(space),$(comma),$(CHAR_CELLS)) > $@
 -include build/char/rules.mk

@@ -30,12 +30,11 @@ module cc_mux2 (
     ux_clkmux2_1 u (.X(X), .A0(A0), .A1(A1), .S(S));
 endmodule
 
-// hd cell until ux_dly4_1 is drawn
 module cc_dly (
     output wire X,
     input  wire A
 );
-    sky130_fd_sc_hd__dlygate4sd3_1 u (.X(X), .A(A));
+    ux_dly4_1 u (.X(X), .A(A));
 endmodule
 
 // hd cell until ux_dfrtp_1 is drawn

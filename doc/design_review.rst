@@ -74,7 +74,7 @@ Findings
      - Dropping one nfet from a four-high stage of a dlygate-like cell changes cell_fall by -8.4% at light load but only by -4.1 to -5.0% at 124.5 fF. signoff may draw that column, and the fault would be caught by chance.
      - medium
      - The stack heights and output stage of ux_dly4_1 are chosen so that the dropped device moves every grid point up to max_capacitance by at least 10% at both corners. The delay target is what fits in 8 sites.
-     - Fault-size unit test of dly4_short_stack.patch at every grid point, and that fault's entry in the signoff faults check, not built yet. ux_dly4_1 is not drawn.
+     - tests/dly4_fault.test.tcl applies tests/faults/dly4_short_stack.patch to a copy, builds, extracts and characterises it at both corners and compares every grid point. cell_fall moves by 12.9% or more everywhere at tt and 13.1% or more at ss. cell_rise moves by only 0.6 to 10.6%, because X rises through the output pfet alone, and those two cases are listed in tests/misses and signoff/pending. In the signoff run the fault failed arcs, and dly4_rises_with_load passed with a least step of 58.5 ps.
    * - R12
      - signoff runs faults last with the cores shared. A switch fault that rebuilds the block (about 4 min) and simulates about 1.9 us per corner on one core costs about 20 min and pushes CI to about 68 min.
      - high

@@ -8,19 +8,22 @@ The block divides one source clock by 1, 2, 4 or 8 and switches glitch-free betw
 
 ## Cells
 
-Our widths are read from the SIZE line of the committed LEF (2.300 um for ux_nand4_1, 3.680 um for ux_and4_2 and ux_clkmux2_1), and a site is 0.46 um. The hd widths are those that `tclsh tests/widths.tcl` reads from the kit's LEF.
+Our widths are read from the SIZE line of the committed LEF (2.300 um for ux_nand4_1, 3.680 um for ux_and4_2, ux_clkmux2_1 and ux_dly4_1), and a site is 0.46 um. The hd widths are those that `tclsh tests/widths.tcl` reads from the kit's LEF.
 
 | Cell | Function | Width (sites) | hd counterpart | hd width (sites) |
 |---|---|---|---|---|
 | ux_nand4_1 | Y = !(A & B & C & D) | 5 | sky130_fd_sc_hd__nand4_1 | 5 |
 | ux_and4_2 | X = A & B & C & D | 8 | sky130_fd_sc_hd__and4_2 | 8 |
 | ux_clkmux2_1 | X = S ? A1 : A0 | 8 | sky130_fd_sc_hd__mux2_1 | 9 |
+| ux_dly4_1 | X = A, delayed | 8 | sky130_fd_sc_hd__dlygate4sd3_1 | 8 |
 
 The NAND4 pull-down is a four-high nfet stack (W 0.65 um) with A nearest VGND, under four parallel 1.0 um hvt pull-ups. ux_and4_2 is the same NAND4 core, mirrored, sharing its VGND and VPWR contacts with a two-finger output inverter. We aim for 7 sites for ux_and4_2 and have not met it. In 7 sites the output crossing and the inverter's gate contact could not both be reached in li1 at 0.17 um spacing. The aim stays open in signoff/pending.
 
 ux_clkmux2_1 is an AOI22 mux with a select inverter and an output inverter, sized so that its rise and fall delays from A0 and A1 agree within about 30 ps at ss, because it sits on the block's clock path. The two inverters and the AOI22 are two diffusion islands, and the AOI22's output reaches the output inverter's gate on a short metal1 jumper, which the LEF carries as an obstruction.
 
-The other six cells of the plan (ux_dly4_1, ux_dfrtp_1, ux_dfrtn_1, ux_clkinv_2, ux_clkbuf_4 and ux_conb_1) are not drawn yet. Each has a row in signoff/pending.
+ux_dly4_1 is four inverting stages. The second stage's pull-down and the output's pull-down share one stacked nfet, gated by the first stage, so the falling delays are set through the stack. Dropping that nfet (the dly4_short_stack fault) shortens cell_fall by 12.9% or more at every table point of both corners, but moves cell_rise by only 0.6 to 10.6%, because X rises through the output pfet alone. That shortfall is listed in signoff/pending and in tests/misses. The cell's delay is about a third of dlygate4sd3_1's at light load, which is what the fault margin allowed. Two short metal1 jumpers carry the stack's node and the first stage's output across li1 crossings.
+
+The other five cells of the plan (ux_dfrtp_1, ux_dfrtn_1, ux_clkinv_2, ux_clkbuf_4 and ux_conb_1) are not drawn yet. Each has a row in signoff/pending.
 
 Every drive of one function lives in cells/FUNCTION/:
 
