@@ -8,7 +8,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach part {measure logic kit spice project} {
+foreach part {measure logic kit spice project sequential} {
     source [file join $here $part.tcl]
 }
 
@@ -320,9 +320,13 @@ proc char::makefile {corners cells} {
     global root
     set lines {}
     foreach cell $cells {
-        lassign [project::function $root $cell] output function
-        set pins [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]]
-        set names [concat [lmap run [runs $function $pins] {lindex $run 0}] [list leakage]]
+        if {[project::sequential $root $cell] ne ""} {
+            set names [sequential::runs]
+        } else {
+            lassign [project::function $root $cell] output function
+            set pins [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]]
+            set names [concat [lmap run [runs $function $pins] {lindex $run 0}] [list leakage]]
+        }
         foreach corner $corners {
             set folder build/char/$corner/$cell
             set parts {}
@@ -339,6 +343,11 @@ proc char::makefile {corners cells} {
 }
 
 proc char::main {mode args} {
+    global root
+    set cell [lindex $args 1]
+    if {$mode in {run collect} && [project::sequential $root $cell] ne ""} {
+        return [sequential::$mode {*}$args]
+    }
     switch -- $mode {
         makefile {
             lassign $args corners cells

@@ -26,8 +26,7 @@ proc kit::index_values {line} {
     return $values
 }
 
-# Slew and load axes of a kit cell's first cell_rise table
-proc kit::axes {lib cell} {
+proc kit::cell_text {lib cell} {
     set text [slurp $lib]
     set start [string first "cell (\"$cell\")" $text]
     if {$start < 0} {
@@ -37,7 +36,12 @@ proc kit::axes {lib cell} {
     if {$end < 0} {
         set end [string length $text]
     }
-    set body [string range $text $start $end]
+    return [string range $text $start $end]
+}
+
+# Slew and load axes of a kit cell's first cell_rise table
+proc kit::axes {lib cell} {
+    set body [cell_text $lib $cell]
     set table [string first "cell_rise" $body]
     if {$table < 0} {
         error "no cell_rise table for $cell in $lib"
@@ -57,6 +61,32 @@ proc kit::axes {lib cell} {
         error "cell_rise of $cell has no index_1 and index_2 in $lib"
     }
     return [list $slews $loads]
+}
+
+# Axes of a kit flop's constraint tables: {related constrained} from the first
+# table with two axes (setup and hold), and the pulse-width axis from the first
+# with one. Both kit templates put the related pin's slew first.
+proc kit::constraint_axes {lib cell} {
+    set body [cell_text $lib $cell]
+    set pair ""
+    set width ""
+    foreach {-> inside} [regexp -all -inline {_constraint\s*\("[^"]*"\)\s*\{([^\}]*)\}} $body] {
+        set lines [split $inside \n]
+        set first [lsearch -inline $lines *index_1*]
+        set second [lsearch -inline $lines *index_2*]
+        if {$first eq ""} {
+            error "constraint table of $cell without index_1 in $lib"
+        }
+        if {$second ne "" && $pair eq ""} {
+            set pair [list [index_values $first] [index_values $second]]
+        } elseif {$second eq "" && $width eq ""} {
+            set width [index_values $first]
+        }
+    }
+    if {$pair eq "" || $width eq ""} {
+        error "$cell has no setup and pulse-width tables in $lib"
+    }
+    return [list {*}$pair $width]
 }
 
 # The .param lines and model files that one section of sky130.lib.spice names

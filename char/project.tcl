@@ -75,3 +75,29 @@ proc project::kit_lib {corner} {
 proc project::model_lib {} {
     return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 }
+
+# Flop of char/sequential.tsv as a dict, or "" for a combinational cell. The
+# clock, data and clear are single pins, so a row states its pins and levels.
+proc project::sequential {root cell} {
+    foreach row [table [file join $root char sequential.tsv]] {
+        if {[lindex $row 0] ne $cell} continue
+        lassign $row - output clocked_on next_state clear
+        set flop [dict create output $output clocked_on $clocked_on next_state $next_state clear $clear]
+        if {![regexp {^(!?)([A-Za-z_]\w*)$} $clocked_on -> bang clock]} {
+            error "clocked_on \"$clocked_on\" of $cell is not one pin"
+        }
+        dict set flop clock $clock
+        dict set flop edge [expr {$bang eq "" ? "rising" : "falling"}]
+        if {![regexp {^[A-Za-z_]\w*$} $next_state]} {
+            error "next_state \"$next_state\" of $cell is not one pin"
+        }
+        dict set flop data $next_state
+        if {![regexp {^(!?)([A-Za-z_]\w*)$} $clear -> bang pin]} {
+            error "clear \"$clear\" of $cell is not one pin"
+        }
+        dict set flop reset $pin
+        dict set flop active [expr {$bang eq "" ? 1 : 0}]
+        return $flop
+    }
+    return ""
+}

@@ -100,15 +100,15 @@ tests/check_bands.py reads a written GDS with KLayout and compares its nwell, ns
 
 ## CI budget
 
-CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed on this 8-core machine for a fresh clone of commit 3c2722f with an empty HOME, 3 min 56 s in all, while two other simulation jobs shared the cores. No run on a 2-core machine has been made.
+CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed on this 8-core machine for a fresh clone of commit 7531cb6 with an empty HOME, 6 min 15 s in all, while other simulation jobs shared the cores. No run on a 2-core machine has been made.
 
 | Step | Budget on 8 cores (min) | Measured on 8 cores |
 |---|---|---|
-| Build and extract the cells | 4 | 3 s for the two drawn cells and the extraction of them and their hd counterparts |
-| Characterise 9 cells and their hd counterparts at two corners | 10 | 112 s for the two drawn cells and their hd counterparts |
-| Two block runs | 6 | 95 s for the ux block with its binding check and skew report; the hd block is not built yet |
-| Unit tests | 2 | 12 s |
-| signoff run without faults, pulse bench included | 20 | 13 s for the whole run with its two faults. The pulse bench is not built yet. |
-| Faults, after the rest | 15 | 3 s for the two D-label faults of ux_and4_2, inside the signoff run above |
+| Build and extract the cells | 4 | 3 s for the four drawn cells and the extraction of them and their hd counterparts |
+| Characterise 9 cells and their hd counterparts at two corners | 10 | 230 s for the four drawn cells and their hd counterparts (32 min of CPU time for the whole CI run) |
+| Two block runs | 6 | 78 s for the ux block with its binding check and skew report; the hd block is not built yet |
+| Unit tests | 2 | 35 s, of which the dly4 fault-size test characterises a patched copy at both corners |
+| signoff run without faults, pulse bench included | 20 | 27 s for the whole run with its four faults. The pulse bench is not built yet. |
+| Faults, after the rest | 15 | 15 s for the four faults, inside the signoff run above |
 | Margin | 3 | |
-| Total | 60 | 3 min 56 s |
+| Total | 60 | 6 min 15 s |
