@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 # FUNCTION/CELL, one per layout source
-CELLS := nand4/ux_nand4_1 and4/ux_and4_2 clkmux2/ux_clkmux2_1 dly4/ux_dly4_1
+CELLS := nand4/ux_nand4_1 and4/ux_and4_2 clkmux2/ux_clkmux2_1 dly4/ux_dly4_1 dfrtp/ux_dfrtp_1
 NAMES := $(notdir $(CELLS))
 GDS := $(NAMES:%=build/gds/%.gds)
 LEF := $(NAMES:%=build/lef/%.lef)
@@ -15,11 +15,13 @@ SOURCES := $(wildcard tech/*.tcl) tech/template.tsv $(wildcard cells/*/*.tcl)
 # Characterisation: our cells and their hd counterparts, at both corners
 CORNERS := tt_025C_1v80 ss_100C_1v60
 HD_CELLS := sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__and4_2 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__dlygate4sd3_1
-CHAR_CELLS := $(NAMES) $(HD_CELLS)
+# The kit's flops, on which the sequential characterisation is tested
+HD_FLOPS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfrtn_1
+CHAR_CELLS := $(NAMES) $(HD_CELLS) $(HD_FLOPS)
 # Slowest runs first, so that make does not end on one long run
 RESULTS := $(foreach corner,ss_100C_1v60 tt_025C_1v80,$(foreach cell,$(sort $(CHAR_CELLS)),build/char/$(corner)/$(cell)/result.tcl))
 LIBS := $(CORNERS:%=build/lib/uxen__%.lib)
-CHAR_SOURCES := $(filter-out char/datasheet.tcl,$(wildcard char/*.tcl)) char/functions.tsv cells/counterparts.tsv signoff/uxen.limits.toml
+CHAR_SOURCES := $(filter-out char/datasheet.tcl,$(wildcard char/*.tcl)) char/functions.tsv char/sequential.tsv cells/counterparts.tsv signoff/uxen.limits.toml
 
 VERILOG := $(NAMES:%=build/verilog/%.v)
 
@@ -61,7 +63,7 @@ build/extracted/stamp: $(GDS) $(wildcard cells/*/*.cdl) signoff/uxen.toml
 char: $(RESULTS)
 comma := ,
 space := $(subst ,, )
-build/char/rules.mk: Makefile char/char.tcl char/logic.tcl char/project.tcl char/functions.tsv
+build/char/rules.mk: Makefile char/char.tcl char/logic.tcl char/project.tcl char/sequential.tcl char/functions.tsv char/sequential.tsv
 	@mkdir -p build/char
 	tclsh char/char.tcl makefile $(subst $(space),$(comma),$(CORNERS)) $(subst $(space),$(comma),$(CHAR_CELLS)) > $@
 -include build/char/rules.mk

@@ -37,14 +37,13 @@ module cc_dly (
     ux_dly4_1 u (.X(X), .A(A));
 endmodule
 
-// hd cell until ux_dfrtp_1 is drawn
 module cc_dfrtp (
     output wire Q,
     input  wire CLK,
     input  wire D,
     input  wire RESET_B
 );
-    sky130_fd_sc_hd__dfrtp_1 u (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B));
+    ux_dfrtp_1 u (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B));
 endmodule
 
 // hd cell until ux_dfrtn_1 is drawn

@@ -4,7 +4,8 @@
 # Characterises cells from their signoff-extracted netlists
 # (build/extracted/CELL.spice). Each arc and the leakage is one ngspice run
 # in its own folder build/char/CORNER/CELL/RUN/, so that make can run as
-# many at once as there are cores.
+# many at once as there are cores. Flops listed in char/sequential.tsv take
+# the runs of char/sequential.tcl instead.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -321,7 +322,7 @@ proc char::makefile {corners cells} {
     set lines {}
     foreach cell $cells {
         if {[project::sequential $root $cell] ne ""} {
-            set names [sequential::runs]
+            set names [sequential::runs [lindex $corners 0] $cell]
         } else {
             lassign [project::function $root $cell] output function
             set pins [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]]

@@ -13,6 +13,9 @@ namespace eval liberty {
         VPB  {nwell vdd}
         VPWR {primary_power vdd}
     }
+    variable flop_keys {cell corner vdd temp slews loads related constrained widths inputs output
+        clock edge data reset active clocked_on next_state clear capacitance edge_arc clear_arc
+        constraints widths_high widths_low widths_clear leakage max_capacitance}
 }
 
 proc liberty::read_result {root corner cell} {
@@ -23,7 +26,12 @@ proc liberty::read_result {root corner cell} {
     set fh [open $path]
     set result [read $fh]
     close $fh
-    foreach key {cell corner vdd temp slews loads inputs output function arcs capacitance leakage max_capacitance} {
+    set keys {cell corner vdd temp slews loads inputs output function arcs capacitance leakage max_capacitance}
+    if {[dict exists $result kind] && [dict get $result kind] eq "sequential"} {
+        variable flop_keys
+        set keys $flop_keys
+    }
+    foreach key $keys {
         if {![dict exists $result $key]} {
             error "result $path has no $key"
         }
@@ -73,6 +81,9 @@ proc liberty::table {indent name template values slews loads format} {
 
 proc liberty::cell_lines {root result} {
     variable supplies
+    if {[dict exists $result kind]} {
+        return [flop_lines $root $result]
+    }
     dict with result {}
     set lines [list "    cell (\"$cell\") \{"]
     lappend lines "        area : [area $root $cell];"
@@ -153,6 +164,9 @@ proc liberty::cell_lines {root result} {
 }
 
 proc liberty::templates {result} {
+    if {[dict exists $result kind]} {
+        return [flop_templates $result]
+    }
     dict with result {}
     set axes [list "        index_1(\"[numbers $slews %.9g]\");" "        index_2(\"[numbers $loads %.9g]\");"]
     return [list \
@@ -162,6 +176,152 @@ proc liberty::templates {result} {
         "    power_lut_template (\"power_$cell\") \{" \
         "        variable_1 : \"input_transition_time\";" \
         "        variable_2 : \"total_output_net_capacitance\";" {*}$axes "    \}"]
+}
+
+# FLOPS
+
+proc liberty::flop_templates {result} {
+    set lines [templates [dict remove $result kind]]
+    dict with result {}
+    return [concat $lines [list \
+        "    lu_table_template (\"constraint_$cell\") \{" \
+        "        variable_1 : \"related_pin_transition\";" \
+        "        variable_2 : \"constrained_pin_transition\";" \
+        "        index_1(\"[numbers $related %.9g]\");" \
+        "        index_2(\"[numbers $constrained %.9g]\");" "    \}" \
+        "    lu_table_template (\"width_$cell\") \{" \
+        "        variable_1 : \"related_pin_transition\";" \
+        "        index_1(\"[numbers $widths %.9g]\");" "    \}"]]
+}
+
+proc liberty::row {indent name template values axis format} {
+    if {[llength $values] != [llength $axis]} {
+        error "$name has [llength $values] values for [llength $axis] points"
+    }
+    return [list "$indent$name (\"$template\") \{" \
+        "$indent    index_1(\"[numbers $axis %.9g]\");" \
+        "$indent    values(\"[numbers $values $format]\");" \
+        "$indent\}"]
+}
+
+proc liberty::flop_lines {root result} {
+    variable supplies
+    dict with result {}
+    set indent "                "
+    set suffix [expr {$edge eq "rising" ? "rising" : "falling"}]
+    set lines [list "    cell (\"$cell\") \{"]
+    lappend lines "        area : [area $root $cell];"
+
+    # Leakage
+    set total 0.0
+    foreach state $leakage {
+        set total [expr {$total + [lindex $state 1]}]
+    }
+    lappend lines "        cell_leakage_power : [format %.6g [expr {$total / [llength $leakage]}]];"
+    foreach state $leakage {
+        lassign $state when value
+        lappend lines "        leakage_power () \{" \
+            "            when : \"$when\";" \
+            "            value : [format %.6g $value];" \
+            "        \}"
+    }
+
+    lappend lines "        ff (\"IQ\",\"IQN\") \{" \
+        "            clocked_on : \"$clocked_on\";" \
+        "            next_state : \"$next_state\";" \
+        "            clear : \"$clear\";" \
+        "        \}"
+
+    foreach {name info} $supplies {
+        lassign $info type level
+        lappend lines "        pg_pin (\"$name\") \{" \
+            "            pg_type : \"$type\";" \
+            "            voltage_name : \"$name\";" \
+            "        \}"
+    }
+
+    # Inputs and their constraints
+    foreach pin $inputs {
+        lassign [dict get $capacitance $pin] rise fall
+        lappend lines "        pin (\"$pin\") \{" \
+            "            direction : \"input\";"
+        if {$pin eq $clock} {
+            lappend lines "            clock : true;"
+        }
+        lappend lines "            capacitance : [format %.6f [expr {($rise + $fall) / 2}]];" \
+            "            rise_capacitance : [format %.6f $rise];" \
+            "            fall_capacitance : [format %.6f $fall];" \
+            "            max_transition : [format %.4f [lindex $slews end]];" \
+            "            related_power_pin : \"VPWR\";" \
+            "            related_ground_pin : \"VGND\";"
+        if {$pin eq $clock} {
+            lappend lines "            timing () \{" \
+                "                related_pin : \"$clock\";" \
+                "                timing_type : \"min_pulse_width\";" \
+                {*}[row $indent rise_constraint width_$cell $widths_high $widths %.6f] \
+                {*}[row $indent fall_constraint width_$cell $widths_low $widths %.6f] \
+                "            \}"
+        } elseif {$pin eq $data} {
+            foreach kind {setup hold} {
+                lappend lines "            timing () \{" \
+                    "                related_pin : \"$clock\";" \
+                    "                timing_type : \"${kind}_$suffix\";"
+                foreach change {rise fall} {
+                    lappend lines {*}[table $indent ${change}_constraint constraint_$cell \
+                        [dict get $constraints $kind $change] $related $constrained %.6f]
+                }
+                lappend lines "            \}"
+            }
+        } elseif {$pin eq $reset} {
+            set release [expr {$active ? "fall" : "rise"}]
+            set assert [expr {$active ? "rise" : "fall"}]
+            foreach kind {recovery removal} {
+                lappend lines "            timing () \{" \
+                    "                related_pin : \"$clock\";" \
+                    "                timing_type : \"${kind}_$suffix\";" \
+                    {*}[table $indent ${release}_constraint constraint_$cell \
+                        [dict get $constraints $kind release] $related $constrained %.6f] \
+                    "            \}"
+            }
+            lappend lines "            timing () \{" \
+                "                related_pin : \"$reset\";" \
+                "                timing_type : \"min_pulse_width\";" \
+                {*}[row $indent ${assert}_constraint width_$cell $widths_clear $widths %.6f] \
+                "            \}"
+        }
+        lappend lines "        \}"
+    }
+
+    # Output, its clock and clear arcs and the clock's energy
+    lappend lines "        pin (\"$output\") \{" \
+        "            direction : \"output\";" \
+        "            function : \"IQ\";" \
+        "            max_capacitance : [format %.7f $max_capacitance];" \
+        "            related_power_pin : \"VPWR\";" \
+        "            related_ground_pin : \"VGND\";" \
+        "            timing () \{" \
+        "                related_pin : \"$clock\";" \
+        "                timing_sense : \"non_unate\";" \
+        "                timing_type : \"${suffix}_edge\";"
+    foreach name {cell_rise rise_transition cell_fall fall_transition} {
+        lappend lines {*}[table $indent $name delay_$cell [dict get $edge_arc $name] $slews $loads %.6f]
+    }
+    lappend lines "            \}" \
+        "            timing () \{" \
+        "                related_pin : \"$reset\";" \
+        "                timing_sense : \"[expr {$active ? "negative_unate" : "positive_unate"}]\";" \
+        "                timing_type : \"clear\";"
+    foreach name {cell_fall fall_transition} {
+        lappend lines {*}[table $indent $name delay_$cell [dict get $clear_arc $name] $slews $loads %.6f]
+    }
+    lappend lines "            \}" \
+        "            internal_power () \{" \
+        "                related_pin : \"$clock\";"
+    foreach name {rise_power fall_power} {
+        lappend lines {*}[table $indent $name power_$cell [dict get $edge_arc $name] $slews $loads %.7f]
+    }
+    lappend lines "            \}" "        \}" "    \}"
+    return $lines
 }
 
 proc liberty::write {root corner_name output cells} {

@@ -59,7 +59,7 @@ Findings
      - At ss the hd clock path through mux2_1, and2_1, or2_1 and clkbuf_4 rises in 1.07 ns and falls in 1.90 ns. Every low pulse at divide-by-1 is then 4.17 ns, a ratio of 0.83 against the 0.9 required. NAND-NAND gating gives 0.957.
      - high
      - A rise-fall skew budget of 0.25 ns at ss on the clock path, a NAND-NAND combine bound by name, clock cells sized for balanced edges, and an OpenSTA skew report before the pulse bench.
-     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1 and ux_dly4_1 bound, clk_a's path differs by 0.021 ns and clk_b's by 0.033 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise less fall at ss. The pulse bench is not built yet.
+     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1, ux_dly4_1 and ux_dfrtp_1 bound, clk_a's path differs by 0.043 ns and clk_b's by 0.034 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise less fall at ss. The pulse bench is not built yet.
    * - R9
      - Global placement runs remove_buffers, which deleted the delay cell and the clk_out buffer of a probe block. The routed check would then fail on ux_dly4_1.
      - high
@@ -79,12 +79,12 @@ Findings
      - signoff runs faults last with the cores shared. A switch fault that rebuilds the block (about 4 min) and simulates about 1.9 us per corner on one core costs about 20 min and pushes CI to about 68 min.
      - high
      - ux_dfrtn_1 is drawn with the footprint and pin places of ux_dfrtp_1, and the fault's build swaps masters in the routed database. The pulse bench toggles as soon as the switch settles, and its cost is measured and kept in the CI budget.
-     - .ci/run prints the time of each step. The switch fault, ux_dfrtn_1 and the pulse bench are not built yet.
+     - .ci/run prints the time of each step. cells/dfrtp/dfrtp_core.tcl draws ux_dfrtp_1 so that ux_dfrtn_1 can take the same footprint and pin places with only its clock inverters' outputs swapped (a scratch build of that variant passed drc, lvs, lef and logic with matching pin rectangles). ux_dfrtn_1, the switch fault and the pulse bench are not built yet.
    * - R13
      - Loading the models through the ``.lib`` section takes 5 to 7 s per ngspice run, and 2,736 sequential bisection runs at 6 s take 34 min on 8 cores.
      - high
      - The model files are included directly with ng_nomodcheck and num_threads=1. Each bisection runs inside one ngspice process, with the nine grid points as nine copies of the cell.
-     - char/spice.tcl includes the files that the corner's section of sky130.lib.spice names, and each run folder gets a .spiceinit with ng_nomodcheck and num_threads=1. Each arc is one ngspice run with its 49 copies, and make runs them side by side. .ci/run prints the characterisation step's time and each cell's ngspice seconds. The bisection is not built yet (no sequential cell).
+     - char/spice.tcl includes the files that the corner's section of sky130.lib.spice names, and each run folder gets a .spiceinit with ng_nomodcheck and num_threads=1. Each arc is one ngspice run with its 49 copies, and make runs them side by side. Each setup, hold, recovery, removal and pulse-width table of a flop is one ngspice run of nine copies (six or twelve for the widths) that moves the edges with ``alter`` between 12 halvings, bounded by the step count only. A flop takes about 6 min of ngspice time at tt and 8 min at ss in 45 runs. tests/sequential.test.tcl bisects a function with a known boundary and runs the kit's dfrtp_1 30% short of its stated setup, hold, removal and clock width, where it fails. .ci/run prints the characterisation step's time and each cell's ngspice seconds.
    * - R14
      - Subtracting the load's C V^2 from both rise and fall energy makes their sum about -0.395 pJ at 124.5 fF, against about +0.008 pJ drawn from the supply. signoff's 1.35 factor then fails on every cell.
      - low

@@ -8,7 +8,7 @@ The block divides one source clock by 1, 2, 4 or 8 and switches glitch-free betw
 
 ## Cells
 
-Our widths are read from the SIZE line of the committed LEF (2.300 um for ux_nand4_1, 3.680 um for ux_and4_2, ux_clkmux2_1 and ux_dly4_1), and a site is 0.46 um. The hd widths are those that `tclsh tests/widths.tcl` reads from the kit's LEF.
+Our widths are read from the SIZE line of the committed LEF (2.300 um for ux_nand4_1, 3.680 um for ux_and4_2, ux_clkmux2_1 and ux_dly4_1, 9.200 um for ux_dfrtp_1), and a site is 0.46 um. The hd widths are those that `tclsh tests/widths.tcl` reads from the kit's LEF.
 
 | Cell | Function | Width (sites) | hd counterpart | hd width (sites) |
 |---|---|---|---|---|
@@ -16,6 +16,7 @@ Our widths are read from the SIZE line of the committed LEF (2.300 um for ux_nan
 | ux_and4_2 | X = A & B & C & D | 8 | sky130_fd_sc_hd__and4_2 | 8 |
 | ux_clkmux2_1 | X = S ? A1 : A0 | 8 | sky130_fd_sc_hd__mux2_1 | 9 |
 | ux_dly4_1 | X = A, delayed | 8 | sky130_fd_sc_hd__dlygate4sd3_1 | 8 |
+| ux_dfrtp_1 | Q = D at rising CLK, cleared while RESET_B is low | 20 | sky130_fd_sc_hd__dfrtp_1 | 20 |
 
 The NAND4 pull-down is a four-high nfet stack (W 0.65 um) with A nearest VGND, under four parallel 1.0 um hvt pull-ups. ux_and4_2 is the same NAND4 core, mirrored, sharing its VGND and VPWR contacts with a two-finger output inverter. We aim for 7 sites for ux_and4_2 and have not met it. In 7 sites the output crossing and the inverter's gate contact could not both be reached in li1 at 0.17 um spacing. The aim stays open in signoff/pending.
 
@@ -23,7 +24,9 @@ ux_clkmux2_1 is an AOI22 mux with a select inverter and an output inverter, size
 
 ux_dly4_1 is four inverting stages. The second stage's pull-down and the output's pull-down share one stacked nfet, gated by the first stage, so the falling delays are set through the stack. Dropping that nfet (the dly4_short_stack fault) shortens cell_fall by 12.9% or more at every table point of both corners, but moves cell_rise by only 0.6 to 10.6%, because X rises through the output pfet alone. That shortfall is listed in signoff/pending and in tests/misses. The cell's delay is about a third of dlygate4sd3_1's at light load, which is what the fault margin allowed. Two short metal1 jumpers carry the stack's node and the first stage's output across li1 crossings.
 
-The other five cells of the plan (ux_dfrtp_1, ux_dfrtn_1, ux_clkinv_2, ux_clkbuf_4 and ux_conb_1) are not drawn yet. Each has a row in signoff/pending.
+ux_dfrtp_1 is a master-slave flop of 28 devices: a clocked-inverter input and a clocked NAND holding stage in the master, a pass gate, a NAND with RESET_B and a clocked-inverter holding stage in the slave, and an output inverter. The clock, inverted clock and reset run on metal1 lines across the cell, and RESET_B's LEF pin includes its metal1 line. cells/dfrtp/dfrtp_core.tcl draws it so that ux_dfrtn_1 can share its footprint and pin places, with only the clock inverters' outputs swapped. It is 20 sites, and the aim of 19 is not met.
+
+The other four cells of the plan (ux_dfrtn_1, ux_clkinv_2, ux_clkbuf_4 and ux_conb_1) are not drawn yet. Each has a row in signoff/pending.
 
 Every drive of one function lives in cells/FUNCTION/:
 
@@ -84,6 +87,23 @@ char/char.tcl simulates exactly the netlist that `signoff extract` writes (build
 Each cell takes the slew and load axes of its hd counterpart from the kit's Liberty of the same corner. Delay is taken at 50% and slew between 20% and 80% of the supply. The side inputs sit at the state that sensitises the arc, and a pin with more than one such state gets one timing group for each, with its `when`. Input capacitance is the charge the driver delivers over one swing, at the middle slew and the lightest load. Internal energy is the supply energy of each output edge less leakage, with the load's C V^2 taken off only on the rising edge, where the supply charges the load. Leakage is taken in every input state, and cell_leakage_power is their mean. char/liberty.tcl writes the Liberty and char/specify.tcl writes each model's specify block from the committed tt Liberty at the slew and load of index 2.
 
 The same runs characterise the extracted sky130_fd_sc_hd__nand4_1 and __and4_2. doc/hd_reference.md sets them beside the kit's own tables as the second simulation that checks the characteriser, and the datasheets compare each cell with its counterpart on our bench. Note that our A input is the one nearest VGND, where hd's A is nearest the output, so our A behaves like hd's D.
+
+### Flops
+
+Flops are listed in char/sequential.tsv by their output and their Liberty ff attributes (clocked_on, next_state, clear), and char/sequential.tcl characterises them. A flop takes the delay axes of its hd counterpart and the axes of the counterpart's setup and pulse-width tables (0.01, 0.5 and 1.5 ns at tt, 0.01, 2.5 and 5 ns at ss). The kit's sky130_fd_sc_hd__dfrtp_1 and __dfrtn_1 are characterised with them.
+
+| Run | Copies | Figures |
+|---|---|---|
+| clock_I | the 7 loads at clock slew I | clock edge to Q for both edges of Q, their internal energy, clock and data capacitance |
+| clear_S_I | the 7 loads at clear slew I, with clock and data at side state S | clear to Q; the table keeps the slowest of the four side states |
+| setup_rise, setup_fall, hold_rise, hold_fall, recovery, removal | 3 clock slews x 3 slews of the constrained pin | constraint tables |
+| width_high, width_low | 3 clock slews x both stored bits | clock pulse widths, the larger of the two bits |
+| width_clear | 3 clear slews x 4 side states | clear pulse width, the largest side state |
+| leakage | every input state with each stored bit, Q low while the clear is asserted | leakage |
+
+A constraint is found by bisection inside one ngspice process. A short transient first takes one copy of each start state to its stored bit, and its node voltages become .nodeset lines of the test circuit, so every later transient simulates only the test edges. The control section runs at the passing end, which also gives the reference clock-to-Q, then at the failing end, then halves each copy's bracket 12 times, moving the edge with `alter` on its PWL source. A point passes while Q ends within 10% of the right rail and crosses 50% at most 10% later than at the passing end; at removal Q must stay below 10% of the supply. The stated value is the passing end of the last bracket. A copy that fails at its passing end or passes at its failing end stops the run with an error. Brackets grow with the copy's slower ramp (from -(ramp + 1.5 ns) to ramp + 2.5 ns, and from 0 to ramp + 4 ns for pulse widths), so a step is 1 to 5 ps.
+
+The delay tables take one run per input slew rather than one of 49 copies, because ngspice's subcircuit expansion grows with the square of the copies and 49 flops take 30 s to parse. A flop takes about 6 min of ngspice time at tt and 8 min at ss, in 45 runs of which the longest takes 45 s. A flop's specify block has its delays at the same table point as the other cells, and its $setuphold (one for each data edge), $recrem and $width limits at index 0 of the constraint axes.
 
 ## Layout generator
 

@@ -19,7 +19,7 @@ Each wrapper holds one cell named u, so a bound instance is named b_NAME.u in th
 |---|---|---|---|
 | b_tie | cc_conb | sky130_fd_sc_hd__conb_1 | HI ties the unused NAND4 inputs |
 | b_clk_a_inv | cc_inv | sky130_fd_sc_hd__clkinv_2 | clk_a_n for the control flops, which hd has no unreset falling-edge flop for |
-| b_count_0, b_count_1, b_count_2 | cc_dfrtp | sky130_fd_sc_hd__dfrtp_1 | 3-bit counter on rising clk_a, cleared by the clear |
+| b_count_0, b_count_1, b_count_2 | cc_dfrtp | ux_dfrtp_1 | 3-bit counter on rising clk_a, cleared by the clear |
 | b_div_mux | cc_mux2 | ux_clkmux2_1 | Raw clk_a at ratio 1, otherwise the counter tap (side A's clock) |
 | b_req_a, b_req_b | cc_and4 | ux_and4_2 | Request terms |
 | b_dly_a1, b_dly_b1 | cc_dly | ux_dly4_1 | Delay on each first stage's feedback to the other side |
@@ -63,8 +63,8 @@ Besides the plan's 16 phase offsets, four flip-backs and one reset in mid-switch
 
 | Source | Rise (ns) | Fall (ns) | Difference (ns) |
 |---|---|---|---|
-| clk_a | 1.189 | 1.210 | -0.021 |
-| clk_b | 0.899 | 0.932 | -0.033 |
+| clk_a | 1.146 | 1.189 | -0.043 |
+| clk_b | 0.911 | 0.945 | -0.034 |
 
 Both paths meet the budget. Before ux_clkmux2_1 was bound, the hd mux2_1 in the clk_a path rose in 0.26 ns and fell in 0.69 ns, and the clk_a path differed by 0.467 ns.
 
