@@ -11,6 +11,7 @@ namespace eval datasheet {
     variable corners {tt_025C_1v80 ss_100C_1v60}
     variable points {{1 1} {3 3} {5 5}}     ;# slew and load indices, from 0
     variable check_point {2 3}
+    variable constraint_point {0 0}         ;# related and constrained slew indices
     variable figures {cell_rise cell_fall rise_transition fall_transition}
     variable texts {}                       ;# library path -> text
     variable cells {}                       ;# library path -> cell -> parsed group
@@ -284,6 +285,108 @@ proc datasheet::kit_leakage {path cell} {
     return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
 }
 
+# One constraint table of an input pin, from its timing group of the type
+# (setup_rising, min_pulse_width) related to the pin given: a dict of index_1,
+# index_2 (empty for a pulse width), rows and variables
+proc datasheet::kit_constraint {path cell pin related type name} {
+    set groups [kit_constraint_groups $path $cell $pin $related $type]
+    if {[llength $groups] != 1} {
+        error "$cell in $path has [llength $groups] $type groups on $pin for $related, expected one"
+    }
+    set tables [subgroups [lindex $groups 0] $name]
+    if {[llength $tables] != 1} {
+        error "$cell in $path has no single $name table for $type on $pin"
+    }
+    set table [lindex $tables 0]
+    set template [lindex [dict get $table args] 0]
+    set known [templates $path]
+    if {![dict exists $known $template]} {
+        error "no template $template in $path"
+    }
+    set first [numbers [lindex [attribute $table index_1] 0]]
+    set second {}
+    if {[dict exists [dict get $table attributes] index_2]} {
+        set second [numbers [lindex [attribute $table index_2] 0]]
+    }
+    set rows [lmap row [attribute $table values] {numbers $row}]
+    set shape [expr {[llength $second] ? [llength $first] : 1}]
+    set width [expr {[llength $second] ? [llength $second] : [llength $first]}]
+    if {[llength $rows] != $shape} {
+        error "$name of $type on $pin of $cell has [llength $rows] rows, expected $shape"
+    }
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            error "$name of $type on $pin of $cell has a row of [llength $row] for $width index values"
+        }
+    }
+    return [dict create index_1 $first index_2 $second rows $rows variables [dict get $known $template]]
+}
+
+proc datasheet::kit_constraint_groups {path cell pin related type} {
+    return [lmap arc [subgroups [kit_pin $path $cell $pin] timing] {
+        set attributes [dict get $arc attributes]
+        if {![dict exists $attributes timing_type] || [dict get $attributes timing_type] ne $type} continue
+        if {[attribute $arc related_pin] ne $related} continue
+        set arc
+    }]
+}
+
+# Value of a constraint table at a related slew and, for a two-way table, a
+# constrained slew. Returns - when the kit has no such table or its axes miss
+# the point.
+proc datasheet::kit_constraint_value {path cell pin related type name slews} {
+    set groups [kit_constraint_groups $path $cell $pin $related $type]
+    if {[llength $groups] == 0 || ([llength $groups] == 1 && [llength [subgroups [lindex $groups 0] $name]] == 0)} {
+        return -
+    }
+    set table [kit_constraint $path $cell $pin $related $type $name]
+    set axes [list [dict get $table index_1]]
+    if {[llength [dict get $table index_2]]} {
+        lappend axes [dict get $table index_2]
+    }
+    if {[llength $axes] != [llength $slews]} {
+        error "$name of $type on $pin of $cell has [llength $axes] axes, not [llength $slews]"
+    }
+    set indices {}
+    foreach axis $axes slew $slews {
+        set found -1
+        for {set i 0} {$i < [llength $axis]} {incr i} {
+            if {abs([lindex $axis $i] - $slew) <= 1e-4 * $slew} {
+                set found $i
+            }
+        }
+        if {$found < 0} {
+            return -
+        }
+        lappend indices $found
+    }
+    if {[llength $indices] == 1} {
+        return [lindex [dict get $table rows] 0 [lindex $indices 0]]
+    }
+    return [lindex [dict get $table rows] {*}$indices]
+}
+
+# Energy of one rising or falling edge on an input pin, at a slew index
+proc datasheet::kit_input_energy {path cell pin name slew} {
+    set groups [subgroups [kit_pin $path $cell $pin] internal_power]
+    if {[llength $groups] != 1} {
+        error "$pin of $cell in $path has [llength $groups] internal_power groups, expected one"
+    }
+    set tables [subgroups [lindex $groups 0] $name]
+    if {[llength $tables] != 1} {
+        error "$pin of $cell in $path has no single $name table"
+    }
+    set table [lindex $tables 0]
+    set axis [numbers [lindex [attribute $table index_1] 0]]
+    set values [numbers [lindex [attribute $table values] 0]]
+    foreach point $axis value $values {
+        if {abs($point - $slew) <= 1e-4 * $slew} {
+            return $value
+        }
+    }
+    error "$name of $pin of $cell has no point at $slew ns"
+}
+
 # RESULTS
 
 proc datasheet::point_value {result values slew_index load_index} {
@@ -540,8 +643,10 @@ proc datasheet::read_results {root cell} {
     foreach corner $corners {
         set ours [liberty::read_result $root $corner $cell]
         set hd [liberty::read_result $root $corner [dict get $ours reference]]
-        if {[dict get $hd slews] ne [dict get $ours slews] || [dict get $hd loads] ne [dict get $ours loads]} {
-            error "$cell and [dict get $hd cell] were characterised on different axes at $corner"
+        foreach key {slews loads related constrained widths} {
+            if {[dict exists $ours $key] && [dict get $hd $key] ne [dict get $ours $key]} {
+                error "$cell and [dict get $hd cell] were characterised on different axes at $corner"
+            }
         }
         dict set results $corner [list $ours $hd]
     }
@@ -580,6 +685,10 @@ proc datasheet::page {root cell} {
     variable supply_uses
     set results [read_results $root $cell]
     lassign [dict get $results [lindex $corners 0]] typical typical_hd
+    if {[dict exists $typical kind] && [dict get $typical kind] eq "sequential"} {
+        flop_page $root $cell $results
+        return
+    }
     set hd [dict get $typical reference]
     set output [dict get $typical output]
     set inputs [dict get $typical inputs]
@@ -704,6 +813,236 @@ proc datasheet::page {root cell} {
     }
     lappend lines {*}[table [list Corner Pin "$cell, rise / fall (fF)" "$hd, our bench" "$hd, kit tables"] $rows] ""
 
+    lappend lines "### Leakage" ""
+    set rows {}
+    foreach corner $corners {
+        lassign [dict get $results $corner] ours theirs
+        lappend rows [list $corner [nw [mean_leakage $ours]] [nw [mean_leakage $theirs]] \
+            [nw [kit_leakage [project::kit_lib $corner] $hd]]]
+    }
+    lappend lines {*}[table [list Corner "$cell (nW)" "$hd, our bench (nW)" "$hd, kit tables (nW)"] $rows]
+
+    render $gds $png
+    write_file [file join $root doc datasheets $cell.md] $lines
+}
+
+# FLOP PAGE
+
+proc datasheet::edge_figures {result point} {
+    set values {}
+    foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        dict set values $name [point_value $result [dict get $result edge_arc $name] {*}$point]
+    }
+    return $values
+}
+
+proc datasheet::kit_edge_figures {result point} {
+    set path [project::kit_lib [dict get $result corner]]
+    set cell [dict get $result reference]
+    set clock [dict get $result clock]
+    lassign $point slew_index load_index
+    set slew [lindex [dict get $result slews] $slew_index]
+    set load [lindex [dict get $result loads] $load_index]
+    set values {}
+    foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        set kind [expr {[string match *_power $name] ? "internal_power" : "timing"}]
+        lassign [lookup [kit_table $path $cell $clock "" $kind $name] {*}$point] kit_slew kit_load value
+        if {abs($kit_slew - $slew) > 1e-4 * $slew || abs($kit_load - $load) > 1e-4 * $load} {
+            error "$name of $cell is at $kit_slew ns, $kit_load pF in the kit, not at $slew ns, $load pF"
+        }
+        dict set values $name $value
+    }
+
+    # Our window holds one rising clock edge for each Q edge, whose energy the
+    # kit books on the clock pin, so it is added here.
+    set clock_edge [expr {[dict get $result edge] eq "rising" ? "rise_power" : "fall_power"}]
+    dict set values clock_power [kit_input_energy $path $cell $clock $clock_edge $slew]
+    return $values
+}
+
+proc datasheet::edge_rows {ours hd point} {
+    lassign $point slew_index load_index
+    set slew [format %.4g [lindex [dict get $ours slews] $slew_index]]
+    set load [format %.3g [expr {[lindex [dict get $ours loads] $load_index] * 1e3}]]
+    set rows {}
+    foreach {source values} [list [dict get $ours cell] [edge_figures $ours $point] \
+        "[dict get $hd cell], our bench" [edge_figures $hd $point]] {
+        dict with values {}
+        lappend rows [list $slew $load $source [ps $cell_rise] [ps $cell_fall] [ps $rise_transition] \
+            [ps $fall_transition] [fj $rise_power] [fj $fall_power] [fj [expr {$rise_power + $fall_power}]]]
+    }
+    set values [kit_edge_figures $hd $point]
+    dict with values {}
+    lappend rows [list $slew $load "[dict get $hd cell], kit tables" [ps $cell_rise] [ps $cell_fall] \
+        [ps $rise_transition] [ps $fall_transition] - - \
+        [fj [expr {$rise_power + $fall_power + 2 * $clock_power}]]]
+    return $rows
+}
+
+# Constraint figures: label, pin, related pin, timing type, kit table, our
+# values and whether the table runs over both slews
+proc datasheet::constraint_checks {result} {
+    dict with result {}
+    set suffix [expr {$edge eq "rising" ? "rising" : "falling"}]
+    set release [expr {$active ? "fall" : "rise"}]
+    set assert [expr {$active ? "rise" : "fall"}]
+    set level [expr {$active ? "high" : "low"}]
+    return [list \
+        "Setup, $data rise" $data $clock setup_$suffix rise_constraint [dict get $constraints setup rise] 1 \
+        "Setup, $data fall" $data $clock setup_$suffix fall_constraint [dict get $constraints setup fall] 1 \
+        "Hold, $data rise" $data $clock hold_$suffix rise_constraint [dict get $constraints hold rise] 1 \
+        "Hold, $data fall" $data $clock hold_$suffix fall_constraint [dict get $constraints hold fall] 1 \
+        "Recovery, $reset" $reset $clock recovery_$suffix ${release}_constraint [dict get $constraints recovery release] 1 \
+        "Removal, $reset" $reset $clock removal_$suffix ${release}_constraint [dict get $constraints removal release] 1 \
+        "$clock high pulse" $clock $clock min_pulse_width rise_constraint $widths_high 0 \
+        "$clock low pulse" $clock $clock min_pulse_width fall_constraint $widths_low 0 \
+        "$reset $level pulse" $reset $reset min_pulse_width ${assert}_constraint $widths_clear 0]
+}
+
+proc datasheet::constraint_rows {ours hd} {
+    variable constraint_point
+    lassign $constraint_point related_index constrained_index
+    set path [project::kit_lib [dict get $hd corner]]
+    set cell [dict get $hd cell]
+    set related_slew [lindex [dict get $ours related] $related_index]
+    set constrained_slew [lindex [dict get $ours constrained] $constrained_index]
+    set width_slew [lindex [dict get $ours widths] $related_index]
+    set columns [llength [dict get $ours constrained]]
+    set rows {}
+    foreach {label pin related type name values both} [constraint_checks $ours] \
+        {- - - - - hd_values -} [constraint_checks $hd] {
+        if {$both} {
+            set index [expr {$related_index * $columns + $constrained_index}]
+            set slews [list $related_slew $constrained_slew]
+            set shown [list [format %.4g $related_slew] [format %.4g $constrained_slew]]
+        } else {
+            set index $related_index
+            set slews [list $width_slew]
+            set shown [list [format %.4g $width_slew] ""]
+        }
+        set kit [kit_constraint_value $path $cell $pin $related $type $name $slews]
+        lappend rows [list $label {*}$shown [ps [lindex $values $index]] [ps [lindex $hd_values $index]] \
+            [expr {$kit eq "-" ? "-" : [ps $kit]}]]
+    }
+    return $rows
+}
+
+proc datasheet::flop_page {root cell results} {
+    variable corners
+    variable points
+    variable constraint_point
+    variable supply_uses
+    lassign [dict get $results [lindex $corners 0]] typical
+    dict with typical {}
+    set hd $reference
+
+    set gds [file join $root build gds $cell.gds]
+    set png [file join $root doc datasheets $cell.png]
+    set lef [cell_lef $root $cell]
+    set ports [lef_pins $lef $cell]
+    set hd_ports [lef_pins [kit_lef] $hd]
+    if {[lsort [dict keys $ports]] ne [lsort [dict keys $hd_ports]]} {
+        error "$cell has pins [lsort [dict keys $ports]] and $hd has [lsort [dict keys $hd_ports]]"
+    }
+    set width [lindex [widths::size $lef $cell] 0]
+    set hd_width [lindex [widths::size [kit_lef] $hd] 0]
+    set versions {}
+    foreach corner $corners {
+        foreach result [dict get $results $corner] {
+            set version [simulator $root $result]
+            if {$version ni $versions} {
+                lappend versions $version
+            }
+        }
+    }
+    set provenance [commit $root]
+    set level [expr {$active ? "high" : "low"}]
+    set edge_name [expr {$edge eq "rising" ? "rising" : "falling"}]
+
+    set lines [list "<!-- Generated by `tclsh char/datasheet.tcl page $cell` at $provenance. Edit the generator, not this page. -->" ""]
+    lappend lines "# $cell" ""
+    lappend lines "$cell is a D flip-flop with an asynchronous clear. $output takes $data at the $edge_name edge of $clock and is held low while $reset is $level. Its hd counterpart is $hd, whose pin names it keeps." ""
+    lappend lines {*}[table {Cell {Width (um)} {Width (sites)}} [list \
+        [list $cell [format %.3f $width] [widths::sites $width]] \
+        [list $hd [format %.3f $hd_width] [widths::sites $hd_width]]]] ""
+    lappend lines "!\[Layout of $cell\]($cell.png)" ""
+    lappend lines "The picture is drawn from build/gds/$cell.gds. Diffusion is hatched green, poly hatched red, li1 dotted blue and met1 outlined in purple. Licon contacts are grey, mcon contacts orange and the nwell is outlined in brown." ""
+
+    # Ports
+    set uses [dict create \
+        $clock "Clock, $output takes $data at its $edge_name edge" \
+        $data "Data" \
+        $reset "Clear, asynchronous, active $level" \
+        $output "Output, the stored bit"]
+    lappend lines "## Ports" ""
+    set rows {}
+    foreach pin [concat $inputs [list $output] VPWR VGND VPB VNB] {
+        if {![dict exists $ports $pin]} {
+            error "$cell has no pin $pin in $lef"
+        }
+        set shown ""
+        if {$pin in $inputs} {
+            lassign [dict get $capacitance $pin] rise fall
+            set shown "[ff $rise] / [ff $fall]"
+        }
+        set purpose [expr {[dict exists $uses $pin] ? [dict get $uses $pin] : [dict get $supply_uses $pin]}]
+        lappend rows [list $pin [dict get $ports $pin direction] $purpose $shown]
+    }
+    lappend lines {*}[table {Port Direction Function {Capacitance at tt, rise / fall (fF)}} $rows] ""
+
+    # Provenance and conventions
+    lassign $constraint_point related_index constrained_index
+    lappend lines "## Characterisation" ""
+    lappend lines "The figures for $cell and for $hd on our bench come from `make char` at $provenance. That target runs char/char.tcl, which simulates the signoff-extracted netlist of each cell (build/extracted/CELL.spice) with [join $versions " and "] and takes the flop runs of char/sequential.tcl. The kit's figures are the values of its shipped Liberty tables (sky130_fd_sc_hd__CORNER.lib) at the same table points, whose axes our runs share." ""
+    lappend lines "Delay is taken from 50 % of the input to 50 % of the output, and slew between 20 % and 80 % of the supply. Input capacitance is the charge that the input draws over one swing divided by the supply, at the middle slew and the lightest load. Leakage is the mean over every state of the inputs and the stored bit." ""
+    lappend lines "A constraint is the shortest time between the 50 % points of the two edges at which $output still ends right and its delay from the fixed edge grows by no more than 10 % over that of a distant edge. It is bisected at the lightest load and is the worst over the stored bits and side states tried. Setup, hold, recovery and removal are given at the first point of each slew axis (slew index $related_index of the clock and $constrained_index of the constrained pin), and the pulse widths at the first point of their own axis, because the kit's pulse widths at the slower points are bound by the slew rather than by the cell." ""
+    lappend lines "Energy is per clock edge that moves $output and is taken over the supply, so it includes the flop's own clock buffers. Our rise energy has the load's C V^2 taken off and our fall energy has nothing taken off, so rise plus fall is what the cell dissipates in one $output cycle. The kit splits C V^2 half and half between its $output tables and books the clock buffers on the $clock pin, so the kit's energy per cycle is the sum of its $output rise and fall energies and two of its $clock [expr {$edge eq "rising" ? "rise" : "fall"}] energies." ""
+
+    foreach corner $corners {
+        lassign [dict get $results $corner] ours theirs
+        lappend lines "### $corner ([format %.2f [dict get $ours vdd]] V, [dict get $ours temp] C)" ""
+
+        # Clock to Q
+        lappend lines "$clock to $output:" ""
+        set rows {}
+        foreach point $points {
+            lappend rows {*}[edge_rows $ours $theirs $point]
+        }
+        lappend lines {*}[table {{Slew (ns)} {Load (fF)} Source {Rise delay (ps)} {Fall delay (ps)} \
+            {Rise slew (ps)} {Fall slew (ps)} {Rise energy (fJ)} {Fall energy (fJ)} {Energy per cycle (fJ)}} $rows] ""
+
+        # Clear to Q
+        set point [lindex $points 1]
+        lassign $point slew_index load_index
+        set slew [format %.4g [lindex [dict get $ours slews] $slew_index]]
+        set load [format %.3g [expr {[lindex [dict get $ours loads] $load_index] * 1e3}]]
+        lappend lines "$reset to $output, with $output high before the clear:" ""
+        set rows {}
+        foreach result [list $ours $theirs] source [list $cell "$hd, our bench"] {
+            lappend rows [list $slew $load $source \
+                [ps [point_value $result [dict get $result clear_arc cell_fall] {*}$point]] \
+                [ps [point_value $result [dict get $result clear_arc fall_transition] {*}$point]]]
+        }
+        set kit_path [project::kit_lib $corner]
+        set values {}
+        foreach name {cell_fall fall_transition} {
+            lassign [lookup [kit_table $kit_path $hd $reset "" timing $name] {*}$point] kit_slew kit_load value
+            set our_slew [lindex [dict get $ours slews] $slew_index]
+            if {abs($kit_slew - $our_slew) > 1e-4 * $our_slew} {
+                error "$name of $hd for $reset is at $kit_slew ns in the kit, not at $our_slew ns"
+            }
+            lappend values [ps $value]
+        }
+        lappend rows [list $slew $load "$hd, kit tables" {*}$values]
+        lappend lines {*}[table {{Slew (ns)} {Load (fF)} Source {Fall delay (ps)} {Fall slew (ps)}} $rows] ""
+
+        # Constraints
+        lappend lines "Constraints:" ""
+        lappend lines {*}[table [list Constraint {Related slew (ns)} {Constrained slew (ns)} "$cell (ps)" \
+            "$hd, our bench (ps)" "$hd, kit tables (ps)"] [constraint_rows $ours $theirs]] ""
+    }
+
+    # Leakage
     lappend lines "### Leakage" ""
     set rows {}
     foreach corner $corners {

@@ -17,6 +17,16 @@ library ("kit") {
         index_1("1, 2");
         index_2("1, 2, 3");
     }
+    lu_table_template ("vio_2_2") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    lu_table_template ("width_2") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2");
+    }
     lu_table_template ("load_first_3_2") {
         variable_1 : "total_output_net_capacitance";
         variable_2 : "input_net_transition";
@@ -85,6 +95,35 @@ library ("kit") {
         }
     }
 }
+
+    # Rows by clock slew, columns by data slew
+    variable flop {
+    cell ("kit__flop_1") {
+        pin ("CLK") {
+            direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("width_2") {
+                    index_1("0.01, 0.5");
+                    values("0.15, 0.83");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("vio_2_2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.01, 0.5");
+                    values("0.05, 0.15", "0.01, 0.11");
+                }
+            }
+        }
+    }
+}
 }
 
 proc datasheet_test::library {name {cell_text ""}} {
@@ -141,6 +180,36 @@ t::fails datasheet.reader_unclosed_group "garbled Liberty*" {
 }
 t::fails datasheet.reader_missing_arc "*0 timing groups for B*" {
     datasheet::kit_table [datasheet_test::library good] kit__try_1 B A timing cell_rise
+}
+
+# CONSTRAINTS
+
+t::case datasheet.constraint_two_way {
+    set path [datasheet_test::library flop $datasheet_test::flop]
+    expr {[datasheet::kit_constraint_value $path kit__flop_1 D CLK setup_rising rise_constraint {0.5 0.01}] == 0.01
+        && [datasheet::kit_constraint_value $path kit__flop_1 D CLK setup_rising rise_constraint {0.01 0.5}] == 0.15}
+}
+t::case datasheet.constraint_pulse_width {
+    set path [datasheet_test::library flop $datasheet_test::flop]
+    set table [datasheet::kit_constraint $path kit__flop_1 CLK CLK min_pulse_width rise_constraint]
+    expr {[dict get $table index_2] eq {} && [dict get $table rows] eq {{0.15 0.83}}
+        && [datasheet::kit_constraint_value $path kit__flop_1 CLK CLK min_pulse_width rise_constraint 0.5] == 0.83}
+}
+t::case datasheet.constraint_off_the_kit {
+    set path [datasheet_test::library flop $datasheet_test::flop]
+    expr {[datasheet::kit_constraint_value $path kit__flop_1 D CLK setup_rising fall_constraint {0.01 0.01}] eq "-"
+        && [datasheet::kit_constraint_value $path kit__flop_1 D CLK hold_rising rise_constraint {0.01 0.01}] eq "-"
+        && [datasheet::kit_constraint_value $path kit__flop_1 D CLK setup_rising rise_constraint {0.02 0.01}] eq "-"}
+}
+t::fails datasheet.constraint_missing_table "*no single fall_constraint table for setup_rising on D" {
+    datasheet::kit_constraint [datasheet_test::library flop $datasheet_test::flop] kit__flop_1 D CLK setup_rising fall_constraint
+}
+t::fails datasheet.constraint_missing_group "*0 hold_rising groups on D for CLK*" {
+    datasheet::kit_constraint [datasheet_test::library flop $datasheet_test::flop] kit__flop_1 D CLK hold_rising rise_constraint
+}
+t::fails datasheet.constraint_short_row "*a row of 1 for 2 index values" {
+    set text [string map {"0.01, 0.11" "0.01"} $datasheet_test::flop]
+    datasheet::kit_constraint [datasheet_test::library flop_short $text] kit__flop_1 D CLK setup_rising rise_constraint
 }
 
 # TABLE LOOKUP
