@@ -129,6 +129,6 @@ CI must finish within 60 minutes on the 8-core machine, and within the 120-minut
 | Two block runs | 6 | 82 s for the ux block with its binding check and skew report; the hd block is not built yet |
 | Unit tests | 2 | 44 s, of which the dly4 fault-size test characterises a patched copy at both corners |
 | signoff run without faults, pulse bench included | 20 | 44 s for the whole run with its four faults. The pulse bench is not built yet. |
-| Faults, after the rest | 15 | the four faults, inside the signoff run above |
+| Faults, after the rest | 15 | 27 s for the four faults, inside the signoff run above |
 | Margin | 3 | |
 | Total | 60 | 10 min 49 s |
