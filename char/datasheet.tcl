@@ -813,7 +813,15 @@ proc datasheet::page {root cell} {
     }
     lappend lines {*}[table [list Corner Pin "$cell, rise / fall (fF)" "$hd, our bench" "$hd, kit tables"] $rows] ""
 
-    lappend lines "### Leakage" ""
+    lappend lines {*}[leakage_section $cell $hd $corners $results]
+
+    render $gds $png
+    write_file [file join $root doc datasheets $cell.md] $lines
+}
+
+# Mean leakage of a cell beside its counterpart's, both corners
+proc datasheet::leakage_section {cell hd corners results} {
+    set lines [list "### Leakage" ""]
     set rows {}
     foreach corner $corners {
         lassign [dict get $results $corner] ours theirs
@@ -821,9 +829,7 @@ proc datasheet::page {root cell} {
             [nw [kit_leakage [project::kit_lib $corner] $hd]]]
     }
     lappend lines {*}[table [list Corner "$cell (nW)" "$hd, our bench (nW)" "$hd, kit tables (nW)"] $rows]
-
-    render $gds $png
-    write_file [file join $root doc datasheets $cell.md] $lines
+    return $lines
 }
 
 # FLOP PAGE
@@ -1043,14 +1049,7 @@ proc datasheet::flop_page {root cell results} {
     }
 
     # Leakage
-    lappend lines "### Leakage" ""
-    set rows {}
-    foreach corner $corners {
-        lassign [dict get $results $corner] ours theirs
-        lappend rows [list $corner [nw [mean_leakage $ours]] [nw [mean_leakage $theirs]] \
-            [nw [kit_leakage [project::kit_lib $corner] $hd]]]
-    }
-    lappend lines {*}[table [list Corner "$cell (nW)" "$hd, our bench (nW)" "$hd, kit tables (nW)"] $rows]
+    lappend lines {*}[leakage_section $cell $hd $corners $results]
 
     render $gds $png
     write_file [file join $root doc datasheets $cell.md] $lines

@@ -79,21 +79,13 @@ proc liberty::table {indent name template values slews loads format} {
     return $lines
 }
 
-proc liberty::cell_lines {root result} {
-    variable supplies
-    if {[dict exists $result kind]} {
-        return [flop_lines $root $result]
-    }
-    dict with result {}
-    set lines [list "    cell (\"$cell\") \{"]
-    lappend lines "        area : [area $root $cell];"
-
-    # Leakage
+# Mean and per-state leakage of a cell
+proc liberty::leakage_lines {leakage} {
     set total 0.0
     foreach state $leakage {
         set total [expr {$total + [lindex $state 1]}]
     }
-    lappend lines "        cell_leakage_power : [format %.6g [expr {$total / [llength $leakage]}]];"
+    set lines [list "        cell_leakage_power : [format %.6g [expr {$total / [llength $leakage]}]];"]
     foreach state $leakage {
         lassign $state when value
         lappend lines "        leakage_power () \{" \
@@ -101,8 +93,12 @@ proc liberty::cell_lines {root result} {
             "            value : [format %.6g $value];" \
             "        \}"
     }
+    return $lines
+}
 
-    # Supplies
+proc liberty::supply_lines {} {
+    variable supplies
+    set lines {}
     foreach {name info} $supplies {
         lassign $info type level
         lappend lines "        pg_pin (\"$name\") \{" \
@@ -110,6 +106,20 @@ proc liberty::cell_lines {root result} {
             "            voltage_name : \"$name\";" \
             "        \}"
     }
+    return $lines
+}
+
+proc liberty::cell_lines {root result} {
+    if {[dict exists $result kind]} {
+        return [flop_lines $root $result]
+    }
+    dict with result {}
+    set lines [list "    cell (\"$cell\") \{"]
+    lappend lines "        area : [area $root $cell];"
+
+    lappend lines {*}[leakage_lines $leakage]
+
+    lappend lines {*}[supply_lines]
 
     # Inputs
     foreach pin $inputs {
@@ -205,26 +215,13 @@ proc liberty::row {indent name template values axis format} {
 }
 
 proc liberty::flop_lines {root result} {
-    variable supplies
     dict with result {}
     set indent "                "
     set suffix [expr {$edge eq "rising" ? "rising" : "falling"}]
     set lines [list "    cell (\"$cell\") \{"]
     lappend lines "        area : [area $root $cell];"
 
-    # Leakage
-    set total 0.0
-    foreach state $leakage {
-        set total [expr {$total + [lindex $state 1]}]
-    }
-    lappend lines "        cell_leakage_power : [format %.6g [expr {$total / [llength $leakage]}]];"
-    foreach state $leakage {
-        lassign $state when value
-        lappend lines "        leakage_power () \{" \
-            "            when : \"$when\";" \
-            "            value : [format %.6g $value];" \
-            "        \}"
-    }
+    lappend lines {*}[leakage_lines $leakage]
 
     lappend lines "        ff (\"IQ\",\"IQN\") \{" \
         "            clocked_on : \"$clocked_on\";" \
@@ -232,13 +229,7 @@ proc liberty::flop_lines {root result} {
         "            clear : \"$clear\";" \
         "        \}"
 
-    foreach {name info} $supplies {
-        lassign $info type level
-        lappend lines "        pg_pin (\"$name\") \{" \
-            "            pg_type : \"$type\";" \
-            "            voltage_name : \"$name\";" \
-            "        \}"
-    }
+    lappend lines {*}[supply_lines]
 
     # Inputs and their constraints
     foreach pin $inputs {
