@@ -59,7 +59,7 @@ Findings
      - At ss the hd clock path through mux2_1, and2_1, or2_1 and clkbuf_4 rises in 1.07 ns and falls in 1.90 ns. Every low pulse at divide-by-1 is then 4.17 ns, a ratio of 0.83 against the 0.9 required. NAND-NAND gating gives 0.957.
      - high
      - A rise-fall skew budget of 0.25 ns at ss on the clock path, a NAND-NAND combine bound by name, clock cells sized for balanced edges, and an OpenSTA skew report before the pulse bench.
-     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1, ux_dly4_1 and ux_dfrtp_1 bound, clk_a's path differs by 0.043 ns and clk_b's by 0.034 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise less fall at ss. The pulse bench is not built yet.
+     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1, ux_dly4_1 and ux_dfrtp_1 bound, clk_a's path differs by 0.033 ns and clk_b's by 0.025 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise less fall at ss. The pulse bench is not built yet.
    * - R9
      - Global placement runs remove_buffers, which deleted the delay cell and the clk_out buffer of a probe block. The routed check would then fail on ux_dly4_1.
      - high
@@ -73,8 +73,8 @@ Findings
    * - R11
      - Dropping one nfet from a four-high stage of a dlygate-like cell changes cell_fall by -8.4% at light load but only by -4.1 to -5.0% at 124.5 fF. signoff may draw that column, and the fault would be caught by chance.
      - medium
-     - The stack heights and output stage of ux_dly4_1 are chosen so that the dropped device moves every grid point up to max_capacitance by at least 10% at both corners. The delay target is what fits in 8 sites.
-     - tests/dly4_fault.test.tcl applies tests/faults/dly4_short_stack.patch to a copy, builds, extracts and characterises it at both corners and compares every grid point. cell_fall moves by 12.9% or more everywhere at tt and 13.1% or more at ss. cell_rise moves by only 0.6 to 10.6%, because X rises through the output pfet alone, and those two cases are listed in tests/misses and signoff/pending. In the signoff run the fault failed arcs, and dly4_rises_with_load passed with a least step of 58.5 ps.
+     - The fault-size test reports the change at every grid point at both corners. The plan's first fix also asked every point to move by 10%, and R16 replaced that rule.
+     - tests/dly4_fault.test.tcl, as given under R16.
    * - R12
      - signoff runs faults last with the cores shared. A switch fault that rebuilds the block (about 4 min) and simulates about 1.9 us per corner on one core costs about 20 min and pushes CI to about 68 min.
      - high
@@ -121,3 +121,23 @@ A second review of the plan raised three cases against the switch by reading it.
      - rst_n falls 1 ns after the selected clock rises and clears the enable while the clock is high, giving a 1.4 ns pulse, and the counter is cleared while its enable is high.
      - rst_n only removes the requests, and the counter clear and the div load follow once all four stages are low.
      - The study's reset entries and its reset sweep of 64 runs, which pass on the corrected model, and the block's RTL bench, which resets while each selected clock is high at every ratio. The pulse bench on the extracted block is not built yet.
+
+Review of the first cells
+-------------------------
+
+These findings come from the review of the first five cells, *Design review of the architecture*, section Findings at the review of the first cells. The results in the last column come from runs on the 8-core machine at the commit that added each row: ``tclsh tests/run.tcl`` and ``signoff run signoff/uxen.toml`` (signoff 1.6c, SIGNOFF OPEN with only the pulse bench's row open).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 7 29 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - R11's fix asked every table point to move by 10% when one stacked device is dropped. A dropped device carries one edge only and the output stage hides it at heavy load, so ux_dly4_1 met the rule only by giving up delay: 290 and 286 ps at tt (0.1225 ns, 8.8 fF) in the 8 sites where dlygate4sd3_1 gives 662.5 and 677.5 ps on our bench.
+     - high
+     - ux_dly4_1 is redrawn for the most delay that two-high stacks give in 8 sites: an input inverter, two stacked stages and the output inverter in six gate columns. Its rise and fall delays must be at least 0.6 of dlygate4sd3_1's at the middle point at both corners, with the full delay as the aim. The fault drops the pfet MP3B and must still fail arcs. Each table and corner with points under 10% is a listed miss.
+     - doc/dly4_stacks.md compares eight schematic arrangements from ``tclsh cells/dly4/study/stacks.tcl``, with dlygate4sd3_1 on the same bench. The committed Liberty gives 485.9 and 500.0 ps at tt (0.73 and 0.74 of dlygate4sd3_1) and 878.2 and 899.9 ps at ss (0.85 and 0.84), in 8 sites. The full delay is a row in signoff/pending. tests/dly4_fault.test.tcl reports all four delay and slew tables at every point at both corners. cell_fall moves by 23.5% at tt and 24.2% at ss at the middle point, and all eight tables and corners have points under 10%, each a listed miss with its count and range. In the signoff run the fault failed arcs and dly4_rises_with_load passed with a least step of 50.6 ps.

@@ -191,3 +191,26 @@ proc devices::row {target kind w l y gates regions} {
         place [fet $kind $w $l {*}$options] $target $x $y
     }
 }
+
+# ROW DEVICE WITH BARE SIDES
+
+# The nfet diffusion starts at the bottom of the n row and the pfet
+# diffusion ends at the top of the p row, so devices of different width
+# line up. An empty reach keeps the generator's free end. The reaches place
+# each step between diffusion widths 0.25 um from the wider gate (poly.7)
+# and 0.075 um from the narrower one (poly.4). Contacts are drawn separately.
+proc devices::bare {target kind w xc reach_left reach_right} {
+    if {$kind eq "n"} {
+        set y [expr {0.235 + $w / 2.0}]
+    } else {
+        set y [expr {2.485 - $w / 2.0}]
+    }
+    set options {-left bare -right bare}
+    if {$reach_left ne ""} {
+        lappend options -reach_left $reach_left
+    }
+    if {$reach_right ne ""} {
+        lappend options -reach_right $reach_right
+    }
+    place [fet $kind $w 0.15 {*}$options] $target $xc $y
+}

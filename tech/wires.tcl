@@ -191,3 +191,21 @@ proc wires::min_area {layer llx lly urx ury direction} {
     paint_internal $type $x0 $y0 $x1 $y1
     return [microns [list $x0 $y0 $x1 $y1]]
 }
+
+# DIFFUSION CONTACT COLUMN
+
+# Cuts at the contact pitch, 0.08 um inside the ends of a li strip as wide
+# as a cut, centred on xc
+proc wires::diffusion_cuts {type xc ylo yhi} {
+    set cut [rules::get licon.1]
+    set pitch [expr {$cut + [rules::get licon.2]}]
+    set half [expr {$cut / 2.0}]
+    set inner [expr {$yhi - $ylo - 0.16}]
+    set count [expr {max(1, int(floor(($inner - $cut) / $pitch + 1e-6)) + 1)}]
+    set first [expr {($ylo + $yhi) / 2.0 - (($count - 1) * $pitch + $cut) / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set y0 [expr {round(($first + $i * $pitch) * 1000) / 1000.0}]
+        rect $type [expr {$xc - $half}] $y0 [expr {$xc + $half}] [expr {$y0 + $cut}]
+    }
+    rect locali [expr {$xc - $half}] $ylo [expr {$xc + $half}] $yhi
+}

@@ -7,7 +7,7 @@ namespace eval dly4_fault {
     variable cell ux_dly4_1
     variable patch [file join $t::root tests faults dly4_short_stack.patch]
     variable corners {tt_025C_1v80 ss_100C_1v60}
-    variable tables {cell_rise cell_fall}
+    variable tables {cell_rise cell_fall rise_transition fall_transition}
     variable limit 10.0            ;# least change in percent at any grid point
     variable dir [t::rundir dly4_fault]
     variable root [file join $dir root]
@@ -127,6 +127,24 @@ proc dly4_fault::short_points {rows} {
         }
     }
     return $short
+}
+
+# Count of the points under the limit, and their least and greatest change
+proc dly4_fault::summary {rows} {
+    variable limit
+    set changes {}
+    foreach row $rows {
+        set change [lindex $row 4]
+        if {abs($change) < $limit} {
+            lappend changes $change
+        }
+    }
+    if {[llength $changes] == 0} {
+        return [format "no point moves by less than %g%%" $limit]
+    }
+    set changes [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b)}}}} $changes]
+    return [format "%d of %d points move by less than %g%% (from %+.2f%% to %+.2f%%)" \
+        [llength $changes] [llength $rows] $limit [lindex $changes 0] [lindex $changes end]]
 }
 
 proc dly4_fault::print {corner table reference rows} {
@@ -282,6 +300,21 @@ t::case dly4_fault.least_last {
     set least [dly4_fault::least $rows]
     expr {[lrange $least 0 1] eq {1.5 0.15} && [dly4_fault::short_points $rows] eq [list "1.5 ns / 0.15 pF: -8.00%"]}
 }
+t::case dly4_fault.summary_least_first {
+    set rows [dly4_fault::changes [dly4_fault::hand rise_transition {1.0 1.0 1.0 1.0}] \
+        [dly4_fault::hand rise_transition {0.99 1.05 0.5 1.0}] rise_transition]
+    expr {[dly4_fault::summary $rows] eq "3 of 4 points move by less than 10% (from +0.00% to +5.00%)"}
+}
+t::case dly4_fault.summary_least_last {
+    set rows [dly4_fault::changes [dly4_fault::hand fall_transition {1.0 1.0 1.0 1.0}] \
+        [dly4_fault::hand fall_transition {0.5 0.95 1.0 0.99}] fall_transition]
+    expr {[dly4_fault::summary $rows] eq "3 of 4 points move by less than 10% (from +0.00% to -5.00%)"}
+}
+t::case dly4_fault.summary_none_short {
+    set rows [dly4_fault::changes [dly4_fault::hand cell_rise {0.625 1.0 1.0 1.0}] \
+        [dly4_fault::hand cell_rise {0.5625 0.8 1.2 0.5}] cell_rise]
+    expr {[dly4_fault::summary $rows] eq "no point moves by less than 10%"}
+}
 t::fails dly4_fault.short_table {garbled patched cell_fall: 3 values, expected 4} {
     dly4_fault::changes [dly4_fault::hand cell_fall {0.2 0.4 1.0 2.0}] \
         [dly4_fault::hand cell_fall {0.1 0.2 0.5}] cell_fall
@@ -327,7 +360,7 @@ foreach corner $dly4_fault::corners {
             dly4_fault::print $corner $table $reference $rows
             set short [dly4_fault::short_points $rows]
             if {[llength $short] > 0} {
-                error "[llength $short] of [llength $rows] points move by less than $dly4_fault::limit%: [join $short {; }]"
+                error "[dly4_fault::summary $rows]: [join $short {; }]"
             }
             expr 1
         }

@@ -36,39 +36,9 @@ namespace eval dfrtp {
 
 # PRIMITIVES
 
-# Sides are bare and contacts are drawn separately. The reaches place each
-# step between diffusion widths 0.25 um from the wider gate (poly.7) and
-# 0.075 um from the narrower one (poly.4).
 proc dfrtp::fet {kind w xc reach_left reach_right} {
     variable cell
-    if {$kind eq "n"} {
-        set y [expr {0.235 + $w / 2.0}]
-    } else {
-        set y [expr {2.485 - $w / 2.0}]
-    }
-    set options {-left bare -right bare}
-    if {$reach_left ne ""} {
-        lappend options -reach_left $reach_left
-    }
-    if {$reach_right ne ""} {
-        lappend options -reach_right $reach_right
-    }
-    devices::place [devices::fet $kind $w 0.15 {*}$options] $cell $xc $y
-}
-
-# Cuts 0.08 um inside the li ends, at the contact pitch
-proc dfrtp::dcut {type xc ylo yhi} {
-    set cut [rules::get licon.1]
-    set pitch [expr {$cut + [rules::get licon.2]}]
-    set half [expr {$cut / 2.0}]
-    set inner [expr {$yhi - $ylo - 0.16}]
-    set count [expr {max(1, int(floor(($inner - $cut) / $pitch + 1e-6)) + 1)}]
-    set first [expr {($ylo + $yhi) / 2.0 - (($count - 1) * $pitch + $cut) / 2.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        set y0 [expr {round(($first + $i * $pitch) * 1000) / 1000.0}]
-        wires::rect $type [expr {$xc - $half}] $y0 [expr {$xc + $half}] [expr {$y0 + $cut}]
-    }
-    wires::rect locali [expr {$xc - $half}] $ylo [expr {$xc + $half}] $yhi
+    devices::bare $cell $kind $w $xc $reach_left $reach_right
 }
 
 # A wide pad takes the 0.08 um poly enclosure along x, so that it is only
@@ -248,7 +218,7 @@ proc dfrtp::draw {name sites clock_pin edge} {
         pdc $nand_p $p_window  ndc $nand_n $n_window \
         ndc $q_x {0.255 0.925}  pdc $q_x {1.505 2.465} \
     ] {
-        dcut $type $xc {*}$window
+        wires::diffusion_cuts $type $xc {*}$window
     }
 
     # SUPPLIES
@@ -256,12 +226,12 @@ proc dfrtp::draw {name sites clock_pin edge} {
     # track under the gate contacts.
     foreach xc [list [expr {$x(c0) + 0.24}] [expr {$x(d) - 0.21}] [expr {$x(fm) + 0.21}] \
         [expr {$x(k) + 0.24}] [expr {$x(q) - 0.21}]] {
-        dcut ndc $xc 0.215 0.545
+        wires::diffusion_cuts ndc $xc 0.215 0.545
         strap $xc 0 0.545
     }
     foreach xc [list [expr {$x(c0) + 0.24}] [expr {$x(d) - 0.21}] [expr {$x(fr) - 0.21}] \
         [expr {$x(fm) + 0.21}] [expr {$x(k) + 0.24}] [expr {$x(sr) + 0.21}] [expr {$x(q) - 0.21}]] {
-        dcut pdc $xc 2.175 2.505
+        wires::diffusion_cuts pdc $xc 2.175 2.505
         strap $xc 2.175 2.72
     }
 

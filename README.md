@@ -22,7 +22,9 @@ The NAND4 pull-down is a four-high nfet stack (W 0.65 um) with A nearest VGND, u
 
 ux_clkmux2_1 is an AOI22 mux with a select inverter and an output inverter, sized so that its rise and fall delays from A0 and A1 agree within about 30 ps at ss, because it sits on the block's clock path. The two inverters and the AOI22 are two diffusion islands, and the AOI22's output reaches the output inverter's gate on a short metal1 jumper, which the LEF carries as an obstruction.
 
-ux_dly4_1 is four inverting stages. The second stage's pull-down and the output's pull-down share one stacked nfet, gated by the first stage, so the falling delays are set through the stack. Dropping that nfet (the dly4_short_stack fault) shortens cell_fall by 12.9% or more at every table point of both corners, but moves cell_rise by only 0.6 to 10.6%, because X rises through the output pfet alone. That shortfall is listed in signoff/pending and in tests/misses. The cell's delay is about a third of dlygate4sd3_1's at light load, which is what the fault margin allowed. Two short metal1 jumpers carry the stack's node and the first stage's output across li1 crossings.
+ux_dly4_1 is an input inverter, two inverting stages built as two-high stacks and the output inverter, six gate columns at L 0.15 um on two diffusion islands. Each island shares one supply contact between its two stages. The stacks are 0.42 um pfets over 0.65 um nfets, because the wider nfets load the stage ahead and gave the most delay of the arrangements in doc/dly4_stacks.md. At the datasheet's middle point (the committed Liberty) it gives 486 ps rise and 500 ps fall at tt and 878 and 900 ps at ss, which is 0.73 and 0.74 of dlygate4sd3_1 on our bench at tt and 0.85 and 0.84 at ss. dlygate4sd3_1 gets its full delay from 0.5 um channels. That delay is the aim, and it stays in signoff/pending. The first stage's output n1 crosses the input's gate contact on a short metal1 jumper.
+
+Dropping the third stage's pfet MP3B (the dly4_short_stack fault) shortens cell_fall at the middle point by 23.5% at tt and 24.2% at ss, and signoff's arcs check catches it. At the heaviest loads and slowest slews the output stage sets the delay, so cell_fall moves by less than 10% at 1 of 49 points at tt and 10 of 49 at ss, and cell_rise and the two slew tables move by less than 10% at many or all points. tests/dly4_fault.test.tcl reports every delay and slew table at every point at both corners, and each table and corner with a point under 10% is a listed miss in tests/misses and signoff/pending.
 
 ux_dfrtp_1 is a master-slave flop of 28 devices: a clocked-inverter input and a clocked NAND holding stage in the master, a pass gate, a NAND with RESET_B and a clocked-inverter holding stage in the slave, and an output inverter. The clock, inverted clock and reset run on metal1 lines across the cell, and RESET_B's LEF pin includes its metal1 line. cells/dfrtp/dfrtp_core.tcl draws it so that ux_dfrtn_1 can share its footprint and pin places, with only the clock inverters' outputs swapped. It is 20 sites, and the aim of 19 is not met.
 

@@ -40,7 +40,7 @@ The quiet term counts an unknown stage as quiet, so in RTL simulation the first 
 Each side passes its request through two flops on the falling edge of its own clock and gates its clock with the second stage, its enable. The gated clocks are combined NAND-NAND. The switch must also keep these rules.
 
 - sel is synchronised into the clk_a domain and held. The held select moves towards B only while A's enable is high, and back towards A only once B's enable, synchronised onto clk_a, is high. Synchronising sel without the hold still lets both first stages capture at once (a 1.3 ns pulse with overlap in the study).
-- Each request is the held select pointing at its side, the other side's delayed first stage low, the other side's enable low and the run flag high, a four-input term. ux_dly4_1 delays the first stage's feedback, so that the other side's enable blocks a request before its first stage releases it.
+- Each request is the held select pointing at its side, the other side's delayed first stage low, the other side's enable low and the run flag high, a four-input term. ux_dly4_1 delays the first stage's feedback, so that the other side's enable blocks a request before its first stage releases it. In the routed block ux_dly4_1 gives that feedback 0.44 ns at tt and 0.75 to 0.77 ns at ss (OpenSTA's report_dcalc on the routed netlist with its SPEF and our Liberty). The study held the switch for feedback delays from 0.2 to 6 ns.
 - rst_n only removes the requests. Each enable then drops on its own falling edge, and the counter clear and the div load come once all four stages have been seen low on two clk_a edges. Both clocks must run while rst_n is low.
 - The counter must reach a known state in RTL simulation without waiting for that clear.
 
@@ -63,8 +63,8 @@ Besides the plan's 16 phase offsets, four flip-backs and one reset in mid-switch
 
 | Source | Rise (ns) | Fall (ns) | Difference (ns) |
 |---|---|---|---|
-| clk_a | 1.146 | 1.189 | -0.043 |
-| clk_b | 0.911 | 0.945 | -0.034 |
+| clk_a | 1.141 | 1.173 | -0.033 |
+| clk_b | 0.900 | 0.925 | -0.025 |
 
 Both paths meet the budget. Before ux_clkmux2_1 was bound, the hd mux2_1 in the clk_a path rose in 0.26 ns and fell in 0.69 ns, and the clk_a path differed by 0.467 ns.
 
