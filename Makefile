@@ -12,14 +12,18 @@ GDS := $(NAMES:%=build/gds/%.gds)
 LEF := $(NAMES:%=build/lef/%.lef)
 SOURCES := $(wildcard tech/*.tcl) tech/template.tsv $(wildcard cells/*/*.tcl)
 
-# Characterisation: our cells and their hd counterparts, at both corners
+# Characterisation at both corners. `make` characterises our cells; their hd
+# counterparts and the kit's flops feed only the datasheets and the hd
+# reference, so they are characterised under `make datasheets`.
 CORNERS := tt_025C_1v80 ss_100C_1v60
 HD_CELLS := sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__and4_2 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__dlygate4sd3_1
 # The kit's flops, on which the sequential characterisation is tested
 HD_FLOPS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfrtn_1
 CHAR_CELLS := $(NAMES) $(HD_CELLS) $(HD_FLOPS)
 # Slowest runs first, so that make does not end on one long run
-RESULTS := $(foreach corner,ss_100C_1v60 tt_025C_1v80,$(foreach cell,$(sort $(CHAR_CELLS)),build/char/$(corner)/$(cell)/result.tcl))
+result_paths = $(foreach corner,ss_100C_1v60 tt_025C_1v80,$(foreach cell,$(sort $(1)),build/char/$(corner)/$(cell)/result.tcl))
+RESULTS := $(call result_paths,$(NAMES))
+HD_RESULTS := $(call result_paths,$(HD_CELLS) $(HD_FLOPS))
 LIBS := $(CORNERS:%=build/lib/uxen__%.lib)
 CHAR_SOURCES := $(filter-out char/datasheet.tcl,$(wildcard char/*.tcl)) char/functions.tsv char/sequential.tsv cells/counterparts.tsv signoff/uxen.limits.toml
 
@@ -33,7 +37,7 @@ UX_COUNTERPARTS := $(foreach name,$(NAMES),$(shell awk -F'\t' '$$1 == "$(name)" 
 TIE_CELLS := "TIEHI_CELL_AND_PORT=sky130_fd_sc_hd__conb_1 HI" "TIELO_CELL_AND_PORT=sky130_fd_sc_hd__conb_1 LO"
 BLOCK_SOURCES := block/rtl/clkctrl.v block/bind_ux.v $(wildcard block/flow/*)
 
-.PHONY: all cells extracted char libs verilog datasheets block skew test unit signoff clean
+.PHONY: all cells extracted char hd_char libs verilog datasheets block skew test unit signoff clean
 
 all: cells char libs verilog block skew
 
@@ -61,6 +65,7 @@ build/extracted/stamp: $(GDS) $(wildcard cells/*/*.cdl) signoff/uxen.toml
 
 # One ngspice run for each arc and for the leakage of every cell and corner
 char: $(RESULTS)
+hd_char: $(HD_RESULTS)
 comma := ,
 space := $(subst ,, )
 build/char/rules.mk: Makefile char/char.tcl char/logic.tcl char/project.tcl char/sequential.tcl char/functions.tsv char/sequential.tsv
@@ -86,7 +91,7 @@ $(foreach cell,$(CELLS),$(eval $(call VERILOG_RULE,$(cell))))
 
 # Datasheets and the hd reference check are committed, so this target is run
 # before a commit that changes a cell or the characteriser, not in CI.
-datasheets: $(RESULTS) $(GDS)
+datasheets: $(RESULTS) $(HD_RESULTS) $(GDS)
 	tclsh char/datasheet.tcl page $(NAMES)
 	tclsh char/datasheet.tcl reference $(HD_CELLS)
 
@@ -124,7 +129,13 @@ unit: cells
 signoff: cells
 	signoff run signoff/uxen.toml
 
-test: unit signoff
+# The unit tests and then signoff, one after the other under -j too, each
+# with its time
+test:
+	@start=$$(date +%s); $(MAKE) --no-print-directory unit || exit 1; \
+		echo "== unit: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
+		echo "== signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build

@@ -159,9 +159,16 @@ proc char::leakage_deck {path header cell ports inputs vdd} {
     for {set k 0} {$k < $copy} {incr k} {
         lappend vectors i(Vdd$k)
     }
-    lappend lines ".control" "op" "print [join $vectors]" "quit" ".endc"
+    lappend lines ".control" {*}[leakage_control $vectors] "quit" ".endc"
     spice::write $path $lines
     return $states
+}
+
+# Operating point at gmin and again at a tenth of it
+proc char::leakage_control {vectors} {
+    set lower [expr {$spice::gmin / 10.0}]
+    return [list "op" "print [join $vectors]" "echo gmin check at $lower" \
+        "option gmin=$lower" "op" "print [join $vectors]"]
 }
 
 # "i(vdd3) = -1.23e-12" lines of an ngspice print
@@ -169,6 +176,10 @@ proc char::read_prints {log count} {
     set fh [open $log]
     set text [read $fh]
     close $fh
+    return [prints_in $text $log $count]
+}
+
+proc char::prints_in {text log count} {
     set values {}
     for {set k 0} {$k < $count} {incr k} {
         if {![regexp -nocase "\\mi\\(vdd$k\\)\\s*=\\s*(\\S+)" $text -> value]} {
@@ -180,6 +191,38 @@ proc char::read_prints {log count} {
         lappend values $value
     }
     return $values
+}
+
+# Supply currents of the leakage control block, at gmin. Each copy must
+# agree within the tolerance with its current at a tenth of gmin, where
+# gmin no longer outweighs the cell.
+proc char::read_leakage {log count} {
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    set parts [regexp -all -inline -indices -line {^gmin check at \S+$} $text]
+    if {[llength $parts] != 1} {
+        error "no single gmin check in $log"
+    }
+    lassign [lindex $parts 0] start end
+    set first [prints_in [string range $text 0 $start] $log $count]
+    set second [prints_in [string range $text $end end] $log $count]
+    for {set k 0} {$k < $count} {incr k} {
+        set at [lindex $first $k]
+        set below [lindex $second $k]
+        if {![leakage_settled $at $below]} {
+            error [format "leakage of copy %d moves from %.4g to %.4g A at a tenth of gmin in %s" \
+                $k $at $below $log]
+        }
+    }
+    return $first
+}
+
+# Two figures of one state agree within the tolerance of the larger; two
+# zeros tell nothing, so they do not
+proc char::leakage_settled {at below} {
+    set largest [expr {max(abs($at), abs($below))}]
+    return [expr {$largest > 0 && abs($at - $below) <= $spice::leak_tolerance * $largest}]
 }
 
 # SETTINGS OF ONE CELL
@@ -243,7 +286,7 @@ proc char::run {corner_name cell name} {
         set header [spice::header "$cell leakage at $corner" $models $netlist $temp]
         set states [leakage_deck $deck $header $cell $ports $inputs $vdd]
         set log [spice::run $deck]
-        set currents [read_prints $log [llength $states]]
+        set currents [read_leakage $log [llength $states]]
         set result {}
         foreach state $states current $currents {
             dict lappend result leakage [list [logic::when $state] [expr {-$current * $vdd * 1e9}]]

@@ -9,13 +9,19 @@ source [file join $root tests widths.tcl]
 
 namespace eval datasheet {
     variable corners {tt_025C_1v80 ss_100C_1v60}
-    variable points {{1 1} {3 3} {5 5}}     ;# slew and load indices, from 0
+    variable middle {3 3}                   ;# slew and load indices, from 0
     variable check_point {2 3}
     variable constraint_point {0 0}         ;# related and constrained slew indices
     variable figures {cell_rise cell_fall rise_transition fall_transition}
     variable texts {}                       ;# library path -> text
     variable cells {}                       ;# library path -> cell -> parsed group
-    variable names {nand4 "four-input NAND gate" and4 "four-input AND gate"}
+    variable page_limit 70                  ;# lines, one printed page
+    variable names {
+        nand4 "four-input NAND gate"
+        and4 "four-input AND gate"
+        clkmux2 "two-input clock multiplexer"
+        dly4 "delay buffer"
+    }
     variable supply_uses {
         VPWR "Power"
         VGND "Ground"
@@ -136,7 +142,7 @@ proc datasheet::attribute {group name} {
 
 proc datasheet::number {text} {
     set text [string trim $text]
-    if {![string is double -strict $text]} {
+    if {![string is double -strict $text] || [regexp -nocase {nan|inf} $text]} {
         error "garbled value \"$text\""
     }
     return $text
@@ -389,6 +395,19 @@ proc datasheet::kit_input_energy {path cell pin name slew} {
 
 # RESULTS
 
+proc datasheet::read_result {root corner cell} {
+    set path [file join $root build char $corner $cell result.tcl]
+    if {[file readable $path]} {
+        set fh [open $path]
+        set text [read $fh]
+        close $fh
+        if {![string is list $text] || [llength $text] % 2 != 0} {
+            error "garbled result $path"
+        }
+    }
+    return [liberty::read_result $root $corner $cell]
+}
+
 proc datasheet::point_value {result values slew_index load_index} {
     set slews [dict get $result slews]
     set loads [dict get $result loads]
@@ -398,7 +417,18 @@ proc datasheet::point_value {result values slew_index load_index} {
     if {$slew_index < 0 || $slew_index >= [llength $slews] || $load_index < 0 || $load_index >= [llength $loads]} {
         error "point ($slew_index, $load_index) is outside the [dict get $result cell] tables"
     }
-    return [lindex $values [expr {$slew_index * [llength $loads] + $load_index}]]
+    return [number [lindex $values [expr {$slew_index * [llength $loads] + $load_index}]]]
+}
+
+# Slew and load of a point, from a result's own axes
+proc datasheet::point_axes {result point} {
+    lassign $point slew_index load_index
+    set slews [dict get $result slews]
+    set loads [dict get $result loads]
+    if {$slew_index < 0 || $slew_index >= [llength $slews] || $load_index < 0 || $load_index >= [llength $loads]} {
+        error "point ($slew_index, $load_index) is outside the [dict get $result cell] axes"
+    }
+    return [list [number [lindex $slews $slew_index]] [number [lindex $loads $load_index]]]
 }
 
 proc datasheet::result_arc {result pin} {
@@ -410,32 +440,43 @@ proc datasheet::result_arc {result pin} {
     error "no arc from $pin in the result of [dict get $result cell] at [dict get $result corner]"
 }
 
+# The arc of another result with the same related pin and side state
+proc datasheet::matching_arc {result arc} {
+    set pin [dict get $arc related]
+    set when [dict get $arc when]
+    foreach other [dict get $result arcs] {
+        if {[dict get $other related] eq $pin && [dict get $other when] eq $when} {
+            return $other
+        }
+    }
+    error "no arc from $pin when \"$when\" in the result of [dict get $result cell] at [dict get $result corner]"
+}
+
 # Figures of one arc at one point
-proc datasheet::result_figures {result pin point} {
+proc datasheet::result_figures {result arc point} {
     variable figures
-    set arc [result_arc $result $pin]
     set values {}
     foreach name [concat $figures rise_power fall_power] {
+        if {![dict exists $arc $name]} {
+            error "arc from [dict get $arc related] of [dict get $result cell] at [dict get $result corner] has no $name"
+        }
         dict set values $name [point_value $result [dict get $arc $name] {*}$point]
     }
     return $values
 }
 
 # The kit's figures at the same point, whose axes must be the characterised ones
-proc datasheet::kit_figures {result pin point} {
+proc datasheet::kit_figures {result arc point} {
     variable figures
     set path [project::kit_lib [dict get $result corner]]
     set cell [dict get $result reference]
-    set arc [result_arc $result $pin]
-    set when [dict get $arc when]
-    set sense [dict get $arc sense]
-    lassign $point slew_index load_index
-    set slew [lindex [dict get $result slews] $slew_index]
-    set load [lindex [dict get $result loads] $load_index]
+    set pin [dict get $arc related]
+    lassign [point_axes $result $point] slew load
     set values {}
     foreach name [concat $figures rise_power fall_power] {
         set kind [expr {$name in $figures ? "timing" : "internal_power"}]
-        lassign [lookup [kit_table $path $cell $pin $when $kind $name $sense] {*}$point] kit_slew kit_load value
+        set table [kit_table $path $cell $pin [dict get $arc when] $kind $name [dict get $arc sense]]
+        lassign [lookup $table {*}$point] kit_slew kit_load value
         if {abs($kit_slew - $slew) > 1e-4 * $slew || abs($kit_load - $load) > 1e-4 * $load} {
             error "$name of $cell is at $kit_slew ns, $kit_load pF in the kit, not at $slew ns, $load pF"
         }
@@ -444,8 +485,20 @@ proc datasheet::kit_figures {result pin point} {
     return $values
 }
 
+# Supply energy over one output cycle from the internal energy of its two
+# edges. Our runs take the load's C V^2 off the rising edge and the kit takes
+# half off each edge, so either sum is short of it once.
+proc datasheet::cycle_energy {result point internal} {
+    lassign [point_axes $result $point] - load
+    set vdd [number [dict get $result vdd]]
+    return [expr {$internal + $load * $vdd * $vdd}]
+}
+
 proc datasheet::mean_leakage {result} {
-    set values [lmap state [dict get $result leakage] {lindex $state 1}]
+    set values [lmap state [dict get $result leakage] {number [lindex $state 1]}]
+    if {[llength $values] == 0} {
+        error "no leakage states in the result of [dict get $result cell] at [dict get $result corner]"
+    }
     return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
 }
 
@@ -623,6 +676,11 @@ proc datasheet::side_text {when} {
     return [join $parts ", "]
 }
 
+# Ours / hd on our bench / the kit's tables, in one entry
+proc datasheet::triple {format values} {
+    return [join [lmap value $values {$format $value}] " / "]
+}
+
 proc datasheet::ps {value} { format %.1f [expr {$value * 1e3}] }
 proc datasheet::fj {value} { format %.2f [expr {$value * 1e3}] }
 proc datasheet::ff {value} { format %.2f [expr {$value * 1e3}] }
@@ -641,8 +699,8 @@ proc datasheet::read_results {root cell} {
     variable corners
     set results {}
     foreach corner $corners {
-        set ours [liberty::read_result $root $corner $cell]
-        set hd [liberty::read_result $root $corner [dict get $ours reference]]
+        set ours [read_result $root $corner $cell]
+        set hd [read_result $root $corner [dict get $ours reference]]
         foreach key {slews loads related constrained widths} {
             if {[dict exists $ours $key] && [dict get $hd $key] ne [dict get $ours $key]} {
                 error "$cell and [dict get $hd cell] were characterised on different axes at $corner"
@@ -653,49 +711,51 @@ proc datasheet::read_results {root cell} {
     return $results
 }
 
-proc datasheet::arc_rows {ours hd pin point} {
-    lassign $point slew_index load_index
-    set slew [lindex [dict get $ours slews] $slew_index]
-    set load [lindex [dict get $ours loads] $load_index]
+proc datasheet::fit {cell lines} {
+    variable page_limit
+    if {[llength $lines] > $page_limit} {
+        error "the page of $cell has [llength $lines] lines, more than $page_limit"
+    }
+    return $lines
+}
+
+proc datasheet::arc_label {arc output} {
+    set label "[dict get $arc related] to $output"
+    if {[dict get $arc when] ne ""} {
+        append label " with [side_text [dict get $arc when]]"
+    }
+    return $label
+}
+
+# One row per arc of one corner
+proc datasheet::arc_rows {ours hd point} {
+    variable figures
+    lassign [point_axes $ours $point] slew load
     set rows {}
-    set sources [list [dict get $ours cell] [result_figures $ours $pin $point] 0 \
-        "[dict get $hd cell], our bench" [result_figures $hd $pin $point] 0 \
-        "[dict get $hd cell], kit tables" [kit_figures $hd $pin $point] 1]
-    foreach {source values kit} $sources {
-        dict with values {}
-        set sum [fj [expr {$rise_power + $fall_power}]]
-        if {$kit} {
-            set rise_energy -
-            set fall_energy -
-        } else {
-            set rise_energy [fj $rise_power]
-            set fall_energy [fj $fall_power]
+    foreach arc [dict get $ours arcs] {
+        set hd_arc [matching_arc $hd $arc]
+        set sources [list [result_figures $ours $arc $point] [result_figures $hd $hd_arc $point] \
+            [kit_figures $hd $hd_arc $point]]
+        set row [list [arc_label $arc [dict get $ours output]] [dict get $ours corner] \
+            [format %.4g $slew] [format %.3g [expr {$load * 1e3}]]]
+        foreach name $figures {
+            lappend row [triple ps [lmap values $sources {dict get $values $name}]]
         }
-        lappend rows [list [format %.4g $slew] [format %.3g [expr {$load * 1e3}]] $source \
-            [ps $cell_rise] [ps $cell_fall] [ps $rise_transition] [ps $fall_transition] \
-            $rise_energy $fall_energy $sum]
+        set energies [lmap values $sources result [list $ours $hd $hd] {
+            cycle_energy $result $point [expr {[dict get $values rise_power] + [dict get $values fall_power]}]
+        }]
+        lappend row [triple fj $energies]
+        lappend rows $row
     }
     return $rows
 }
 
-proc datasheet::page {root cell} {
+# Title, widths, layout picture and port table, shared by every page
+proc datasheet::front_lines {root cell hd provenance intro uses results} {
     variable corners
-    variable points
-    variable names
     variable supply_uses
-    set results [read_results $root $cell]
-    lassign [dict get $results [lindex $corners 0]] typical typical_hd
-    if {[dict exists $typical kind] && [dict get $typical kind] eq "sequential"} {
-        flop_page $root $cell $results
-        return
-    }
-    set hd [dict get $typical reference]
-    set output [dict get $typical output]
-    set inputs [dict get $typical inputs]
-    set arc_pins [list [lindex $inputs 0] [lindex $inputs end]]
-
-    set gds [file join $root build gds $cell.gds]
-    set png [file join $root doc datasheets $cell.png]
+    set typical_corner [lindex $corners 0]
+    lassign [dict get $results $typical_corner] typical typical_hd
     set lef [cell_lef $root $cell]
     set ports [lef_pins $lef $cell]
     set hd_ports [lef_pins [kit_lef] $hd]
@@ -704,23 +764,11 @@ proc datasheet::page {root cell} {
     }
     set width [lindex [widths::size $lef $cell] 0]
     set hd_width [lindex [widths::size [kit_lef] $hd] 0]
-    set function [file tail [file dirname $lef]]
-    set name [expr {[dict exists $names $function] ? [dict get $names $function] : "$function cell"}]
-    set equation "$output = [pretty [dict get $typical function]]"
-    set versions {}
-    foreach corner $corners {
-        foreach result [dict get $results $corner] {
-            set version [simulator $root $result]
-            if {$version ni $versions} {
-                lappend versions $version
-            }
-        }
-    }
-    set provenance [commit $root]
+    set inputs [dict get $typical inputs]
+    set kit_path [project::kit_lib $typical_corner]
 
     set lines [list "<!-- Generated by `tclsh char/datasheet.tcl page $cell` at $provenance. Edit the generator, not this page. -->" ""]
-    lappend lines "# $cell" ""
-    lappend lines "$cell is a $name, $equation. Its hd counterpart is $hd, whose pin names it keeps." ""
+    lappend lines "# $cell" "" $intro ""
     lappend lines {*}[table {Cell {Width (um)} {Width (sites)}} [list \
         [list $cell [format %.3f $width] [widths::sites $width]] \
         [list $hd [format %.3f $hd_width] [widths::sites $hd_width]]]] ""
@@ -730,106 +778,104 @@ proc datasheet::page {root cell} {
     # Ports
     lappend lines "## Ports" ""
     set rows {}
-    foreach pin [concat $inputs [list $output] VPWR VGND VPB VNB] {
+    foreach pin [concat $inputs [list [dict get $typical output]] VPWR VGND VPB VNB] {
         if {![dict exists $ports $pin]} {
             error "$cell has no pin $pin in $lef"
         }
-        set direction [dict get $ports $pin direction]
-        set capacitance ""
+        set purpose [expr {[dict exists $uses $pin] ? [dict get $uses $pin] : [dict get $supply_uses $pin]}]
+        set row [list $pin [dict get $ports $pin direction] $purpose]
         if {$pin in $inputs} {
-            set purpose "Logic input"
-            lassign [dict get $typical capacitance $pin] rise fall
-            set capacitance "[ff $rise] / [ff $fall]"
-        } elseif {$pin eq $output} {
-            set purpose "Output, $equation"
-        } else {
-            set purpose [dict get $supply_uses $pin]
-        }
-        lappend rows [list $pin $direction $purpose $capacitance]
-    }
-    lappend lines {*}[table {Port Direction Function {Capacitance at tt, rise / fall (fF)}} $rows] ""
-
-    # Provenance and conventions
-    lappend lines "## Characterisation" ""
-    lappend lines "The figures for $cell and for $hd on our bench come from `make char` at $provenance. That target runs char/char.tcl, which simulates the signoff-extracted netlist of each cell (build/extracted/CELL.spice) with [join $versions " and "]. The kit's figures are the values of its shipped Liberty tables (sky130_fd_sc_hd__CORNER.lib) at the same table points, whose slew and load axes our runs share." ""
-    lappend lines "Delay is taken from 50 % of the input to 50 % of the output, and slew between 20 % and 80 % of the supply. Input capacitance is the charge that the input draws over one swing divided by the supply, at the middle slew and the lightest load. Leakage is the mean over every input state." ""
-    lappend lines "Energy is per output edge. Our rise energy has the load's C V^2 taken off, because the supply charges the load on the rising edge, and our fall energy has nothing taken off, so rise plus fall is what the cell itself dissipates in one cycle. The kit's tables split C V^2 half and half between rise and fall, so only its sum can be compared with ours and only the sum is shown." ""
-
-    # Timing and energy
-    foreach corner $corners {
-        lassign [dict get $results $corner] ours theirs
-        lappend lines "### $corner ([format %.2f [dict get $ours vdd]] V, [dict get $ours temp] C)" ""
-        foreach pin $arc_pins {
-            set when [dict get [result_arc $ours $pin] when]
-            lappend lines "$pin to $output, with [side_text $when]:" ""
-            set rows {}
-            foreach point $points {
-                lappend rows {*}[arc_rows $ours $theirs $pin $point]
-            }
-            lappend lines {*}[table {{Slew (ns)} {Load (fF)} Source {Rise delay (ps)} {Fall delay (ps)} \
-                {Rise slew (ps)} {Fall slew (ps)} {Rise energy (fJ)} {Fall energy (fJ)} {Energy per cycle (fJ)}} $rows] ""
-        }
-    }
-
-    # Duty distortion of every arc at ss, mid table
-    lassign [dict get $results ss_100C_1v60] ours theirs
-    set mid [list 3 3]
-    set slew [lindex [dict get $ours slews] 3]
-    set load [lindex [dict get $ours loads] 3]
-    lappend lines "### Rise less fall at ss_100C_1v60" ""
-    lappend lines "Each arc's rise delay less its fall delay at the middle table point ([format %.4g $slew] ns, [format %.3g [expr {$load * 1000}]] fF), for $cell and for $hd on our bench. A clock path adds these up, so they are what the block's skew budget is spent on." ""
-    set rows {}
-    foreach arc [dict get $ours arcs] {
-        set pin [dict get $arc related]
-        set when [dict get $arc when]
-        set rise [point_value $ours [dict get $arc cell_rise] {*}$mid]
-        set fall [point_value $ours [dict get $arc cell_fall] {*}$mid]
-        set hd_difference "-"
-        foreach other [dict get $theirs arcs] {
-            if {[dict get $other related] eq $pin && [dict get $other when] eq $when} {
-                set hd_difference [format %+.1f [expr {1000 * ([point_value $theirs [dict get $other cell_rise] {*}$mid] - [point_value $theirs [dict get $other cell_fall] {*}$mid])}]]
-            }
-        }
-        lappend rows [list "$pin to $output" [side_text $when] [format %+.1f [expr {1000 * ($rise - $fall)}]] $hd_difference]
-    }
-    lappend lines {*}[table [list Arc Condition "$cell (ps)" "$hd, our bench (ps)"] $rows] ""
-
-    # Capacitance and leakage
-    lappend lines "### Input capacitance" ""
-    set rows {}
-    foreach corner $corners {
-        lassign [dict get $results $corner] ours theirs
-        set kit_path [project::kit_lib $corner]
-        foreach pin $inputs {
-            set kit_pin [kit_pin $kit_path $hd $pin]
-            set row [list $corner $pin]
-            foreach result [list $ours $theirs] {
+            foreach result [list $typical $typical_hd] {
                 lassign [dict get $result capacitance $pin] rise fall
-                lappend row "[ff $rise] / [ff $fall]"
+                lappend row "[ff [number $rise]] / [ff [number $fall]]"
             }
-            lappend row "[ff [number [attribute $kit_pin rise_capacitance]]] / [ff [number [attribute $kit_pin fall_capacitance]]]"
-            lappend rows $row
+            set kit [kit_pin $kit_path $hd $pin]
+            lappend row "[ff [number [attribute $kit rise_capacitance]]] / [ff [number [attribute $kit fall_capacitance]]]"
+        } else {
+            lappend row "" "" ""
+        }
+        lappend rows $row
+    }
+    lappend lines {*}[table [list Port Direction Function "Capacitance at tt, rise / fall (fF)" \
+        "$hd, our bench" "$hd, kit tables"] $rows] ""
+    return $lines
+}
+
+# Where the figures come from and which point the tables give
+proc datasheet::source_text {root cell hd provenance results extra} {
+    variable corners
+    variable middle
+    set versions {}
+    foreach corner $corners {
+        foreach result [dict get $results $corner] {
+            set version [simulator $root $result]
+            if {$version ni $versions} {
+                lappend versions $version
+            }
         }
     }
-    lappend lines {*}[table [list Corner Pin "$cell, rise / fall (fF)" "$hd, our bench" "$hd, kit tables"] $rows] ""
+    lassign [dict get $results [lindex $corners 0]] typical
+    lassign $middle slew_index load_index
+    set shape "[llength [dict get $typical slews]] x [llength [dict get $typical loads]]"
+    return "The figures for $cell and for $hd on our bench come from `make char` at $provenance. That target runs char/char.tcl, which simulates the signoff-extracted netlist of each cell (build/extracted/CELL.spice) with [join $versions " and "]$extra. Our runs share the axes of the kit's Liberty (sky130_fd_sc_hd__CORNER.lib), so its own tables are read at the same points. Each arc is given at the middle point of the $shape slew and load axes (slew index $slew_index and load index $load_index, counted from 0), and the full tables are in our Liberty (lib/uxen__CORNER.lib). Where an entry holds three figures, they are for $cell, for $hd on our bench and from the kit's tables, in that order."
+}
 
-    lappend lines {*}[leakage_section $cell $hd $corners $results]
-
-    render $gds $png
+proc datasheet::page {root cell} {
+    set results [read_results $root $cell]
+    set lines [page_lines $root $cell $results]
+    render [file join $root build gds $cell.gds] [file join $root doc datasheets $cell.png]
     write_file [file join $root doc datasheets $cell.md] $lines
 }
 
+proc datasheet::page_lines {root cell results} {
+    variable corners
+    variable middle
+    variable names
+    lassign [dict get $results [lindex $corners 0]] typical
+    if {[dict exists $typical kind] && [dict get $typical kind] eq "sequential"} {
+        return [fit $cell [flop_lines $root $cell $results]]
+    }
+    set hd [dict get $typical reference]
+    set output [dict get $typical output]
+    set function [file tail [file dirname [cell_lef $root $cell]]]
+    set name [expr {[dict exists $names $function] ? [dict get $names $function] : "$function cell"}]
+    set equation "$output = [pretty [dict get $typical function]]"
+    set provenance [commit $root]
+
+    set uses [dict create $output "Output, $equation"]
+    foreach pin [dict get $typical inputs] {
+        dict set uses $pin "Logic input"
+    }
+    set intro "$cell is a $name, $equation. Its hd counterpart is $hd, whose pin names it keeps."
+    set lines [front_lines $root $cell $hd $provenance $intro $uses $results]
+
+    # Method
+    lappend lines "## Characterisation" ""
+    lappend lines [source_text $root $cell $hd $provenance $results ""] ""
+    lappend lines "Delay is taken from 50 % of the input to 50 % of the output, and slew between 20 % and 80 % of the supply. Input capacitance is the charge that the input draws over one swing divided by the supply, at the middle slew and the lightest load, and leakage is the mean over every input state. Energy per cycle is what the supply delivers while the output rises and falls once, which is the internal energy of both edges plus the load's C V^2. Our internal energy has C V^2 taken off the rising edge only and the kit splits it half and half between its rise and fall tables, so C V^2 is added once to either sum." ""
+
+    # Arcs
+    set rows {}
+    foreach corner $corners {
+        lassign [dict get $results $corner] ours theirs
+        lappend rows {*}[arc_rows $ours $theirs $middle]
+    }
+    lappend lines {*}[table {Arc Corner {Slew (ns)} {Load (fF)} {Rise delay (ps)} {Fall delay (ps)} \
+        {Rise slew (ps)} {Fall slew (ps)} {Energy per cycle (fJ)}} $rows] ""
+
+    lappend lines {*}[leakage_table $cell $hd $corners $results]
+    return [fit $cell $lines]
+}
+
 # Mean leakage of a cell beside its counterpart's, both corners
-proc datasheet::leakage_section {cell hd corners results} {
-    set lines [list "### Leakage" ""]
+proc datasheet::leakage_table {cell hd corners results} {
     set rows {}
     foreach corner $corners {
         lassign [dict get $results $corner] ours theirs
         lappend rows [list $corner [nw [mean_leakage $ours]] [nw [mean_leakage $theirs]] \
             [nw [kit_leakage [project::kit_lib $corner] $hd]]]
     }
-    lappend lines {*}[table [list Corner "$cell (nW)" "$hd, our bench (nW)" "$hd, kit tables (nW)"] $rows]
-    return $lines
+    return [table [list Corner "Leakage of $cell (nW)" "$hd, our bench (nW)" "$hd, kit tables (nW)"] $rows]
 }
 
 # FLOP PAGE
@@ -846,9 +892,7 @@ proc datasheet::kit_edge_figures {result point} {
     set path [project::kit_lib [dict get $result corner]]
     set cell [dict get $result reference]
     set clock [dict get $result clock]
-    lassign $point slew_index load_index
-    set slew [lindex [dict get $result slews] $slew_index]
-    set load [lindex [dict get $result loads] $load_index]
+    lassign [point_axes $result $point] slew load
     set values {}
     foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
         set kind [expr {[string match *_power $name] ? "internal_power" : "timing"}]
@@ -859,29 +903,55 @@ proc datasheet::kit_edge_figures {result point} {
         dict set values $name $value
     }
 
-    # Our window holds one rising clock edge for each Q edge, whose energy the
+    # Our window holds one active clock edge for each Q edge, whose energy the
     # kit books on the clock pin, so it is added here.
     set clock_edge [expr {[dict get $result edge] eq "rising" ? "rise_power" : "fall_power"}]
     dict set values clock_power [kit_input_energy $path $cell $clock $clock_edge $slew]
     return $values
 }
 
-proc datasheet::edge_rows {ours hd point} {
-    lassign $point slew_index load_index
-    set slew [format %.4g [lindex [dict get $ours slews] $slew_index]]
-    set load [format %.3g [expr {[lindex [dict get $ours loads] $load_index] * 1e3}]]
-    set rows {}
-    foreach {source values} [list [dict get $ours cell] [edge_figures $ours $point] \
-        "[dict get $hd cell], our bench" [edge_figures $hd $point]] {
-        dict with values {}
-        lappend rows [list $slew $load $source [ps $cell_rise] [ps $cell_fall] [ps $rise_transition] \
-            [ps $fall_transition] [fj $rise_power] [fj $fall_power] [fj [expr {$rise_power + $fall_power}]]]
+# Clock to output and clear to output of one corner
+proc datasheet::flop_arc_rows {ours hd point} {
+    variable figures
+    lassign [point_axes $ours $point] slew load
+    set corner [dict get $ours corner]
+    set output [dict get $ours output]
+    set reset [dict get $ours reset]
+    set axes [list [format %.4g $slew] [format %.3g [expr {$load * 1e3}]]]
+
+    # Clock to output
+    set sources [list [edge_figures $ours $point] [edge_figures $hd $point] [kit_edge_figures $hd $point]]
+    set row [list "[dict get $ours clock] to $output" $corner {*}$axes]
+    foreach name $figures {
+        lappend row [triple ps [lmap values $sources {dict get $values $name}]]
     }
-    set values [kit_edge_figures $hd $point]
-    dict with values {}
-    lappend rows [list $slew $load "[dict get $hd cell], kit tables" [ps $cell_rise] [ps $cell_fall] \
-        [ps $rise_transition] [ps $fall_transition] - - \
-        [fj [expr {$rise_power + $fall_power + 2 * $clock_power}]]]
+    set energies {}
+    foreach values $sources result [list $ours $hd $hd] {
+        set internal [expr {[dict get $values rise_power] + [dict get $values fall_power]}]
+        if {[dict exists $values clock_power]} {
+            set internal [expr {$internal + 2 * [dict get $values clock_power]}]
+        }
+        lappend energies [cycle_energy $result $point $internal]
+    }
+    lappend row [triple fj $energies]
+    set rows [list $row]
+
+    # Clear to output
+    set path [project::kit_lib $corner]
+    set kit_cell [dict get $hd reference]
+    set shown {}
+    foreach name {cell_fall fall_transition} {
+        set values [lmap result [list $ours $hd] {
+            point_value $result [dict get $result clear_arc $name] {*}$point
+        }]
+        lassign [lookup [kit_table $path $kit_cell $reset "" timing $name] {*}$point] kit_slew kit_load value
+        if {abs($kit_slew - $slew) > 1e-4 * $slew || abs($kit_load - $load) > 1e-4 * $load} {
+            error "$name of $kit_cell for $reset is at $kit_slew ns, $kit_load pF in the kit, not at $slew ns, $load pF"
+        }
+        lappend values $value
+        lappend shown [triple ps $values]
+    }
+    lappend rows [list "$reset to $output" $corner {*}$axes - [lindex $shown 0] - [lindex $shown 1] -]
     return $rows
 }
 
@@ -908,8 +978,9 @@ proc datasheet::constraint_checks {result} {
 proc datasheet::constraint_rows {ours hd} {
     variable constraint_point
     lassign $constraint_point related_index constrained_index
-    set path [project::kit_lib [dict get $hd corner]]
-    set cell [dict get $hd cell]
+    set corner [dict get $ours corner]
+    set path [project::kit_lib $corner]
+    set cell [dict get $hd reference]
     set related_slew [lindex [dict get $ours related] $related_index]
     set constrained_slew [lindex [dict get $ours constrained] $constrained_index]
     set width_slew [lindex [dict get $ours widths] $related_index]
@@ -927,132 +998,55 @@ proc datasheet::constraint_rows {ours hd} {
             set shown [list [format %.4g $width_slew] ""]
         }
         set kit [kit_constraint_value $path $cell $pin $related $type $name $slews]
-        lappend rows [list $label {*}$shown [ps [lindex $values $index]] [ps [lindex $hd_values $index]] \
-            [expr {$kit eq "-" ? "-" : [ps $kit]}]]
+        lappend rows [list $label $corner {*}$shown [ps [number [lindex $values $index]]] \
+            [ps [number [lindex $hd_values $index]]] [expr {$kit eq "-" ? "-" : [ps $kit]}]]
     }
     return $rows
 }
 
-proc datasheet::flop_page {root cell results} {
+proc datasheet::flop_lines {root cell results} {
     variable corners
-    variable points
+    variable middle
     variable constraint_point
-    variable supply_uses
     lassign [dict get $results [lindex $corners 0]] typical
     dict with typical {}
     set hd $reference
-
-    set gds [file join $root build gds $cell.gds]
-    set png [file join $root doc datasheets $cell.png]
-    set lef [cell_lef $root $cell]
-    set ports [lef_pins $lef $cell]
-    set hd_ports [lef_pins [kit_lef] $hd]
-    if {[lsort [dict keys $ports]] ne [lsort [dict keys $hd_ports]]} {
-        error "$cell has pins [lsort [dict keys $ports]] and $hd has [lsort [dict keys $hd_ports]]"
-    }
-    set width [lindex [widths::size $lef $cell] 0]
-    set hd_width [lindex [widths::size [kit_lef] $hd] 0]
-    set versions {}
-    foreach corner $corners {
-        foreach result [dict get $results $corner] {
-            set version [simulator $root $result]
-            if {$version ni $versions} {
-                lappend versions $version
-            }
-        }
-    }
     set provenance [commit $root]
     set level [expr {$active ? "high" : "low"}]
     set edge_name [expr {$edge eq "rising" ? "rising" : "falling"}]
+    set clock_energy [expr {$edge eq "rising" ? "rise" : "fall"}]
 
-    set lines [list "<!-- Generated by `tclsh char/datasheet.tcl page $cell` at $provenance. Edit the generator, not this page. -->" ""]
-    lappend lines "# $cell" ""
-    lappend lines "$cell is a D flip-flop with an asynchronous clear. $output takes $data at the $edge_name edge of $clock and is held low while $reset is $level. Its hd counterpart is $hd, whose pin names it keeps." ""
-    lappend lines {*}[table {Cell {Width (um)} {Width (sites)}} [list \
-        [list $cell [format %.3f $width] [widths::sites $width]] \
-        [list $hd [format %.3f $hd_width] [widths::sites $hd_width]]]] ""
-    lappend lines "!\[Layout of $cell\]($cell.png)" ""
-    lappend lines "The picture is drawn from build/gds/$cell.gds. Diffusion is hatched green, poly hatched red, li1 dotted blue and met1 outlined in purple. Licon contacts are grey, mcon contacts orange and the nwell is outlined in brown." ""
-
-    # Ports
     set uses [dict create \
         $clock "Clock, $output takes $data at its $edge_name edge" \
         $data "Data" \
         $reset "Clear, asynchronous, active $level" \
         $output "Output, the stored bit"]
-    lappend lines "## Ports" ""
-    set rows {}
-    foreach pin [concat $inputs [list $output] VPWR VGND VPB VNB] {
-        if {![dict exists $ports $pin]} {
-            error "$cell has no pin $pin in $lef"
-        }
-        set shown ""
-        if {$pin in $inputs} {
-            lassign [dict get $capacitance $pin] rise fall
-            set shown "[ff $rise] / [ff $fall]"
-        }
-        set purpose [expr {[dict exists $uses $pin] ? [dict get $uses $pin] : [dict get $supply_uses $pin]}]
-        lappend rows [list $pin [dict get $ports $pin direction] $purpose $shown]
-    }
-    lappend lines {*}[table {Port Direction Function {Capacitance at tt, rise / fall (fF)}} $rows] ""
+    set intro "$cell is a D flip-flop with an asynchronous clear. $output takes $data at the $edge_name edge of $clock and is held low while $reset is $level. Its hd counterpart is $hd, whose pin names it keeps."
+    set lines [front_lines $root $cell $hd $provenance $intro $uses $results]
 
-    # Provenance and conventions
+    # Method
     lassign $constraint_point related_index constrained_index
     lappend lines "## Characterisation" ""
-    lappend lines "The figures for $cell and for $hd on our bench come from `make char` at $provenance. That target runs char/char.tcl, which simulates the signoff-extracted netlist of each cell (build/extracted/CELL.spice) with [join $versions " and "] and takes the flop runs of char/sequential.tcl. The kit's figures are the values of its shipped Liberty tables (sky130_fd_sc_hd__CORNER.lib) at the same table points, whose axes our runs share." ""
-    lappend lines "Delay is taken from 50 % of the input to 50 % of the output, and slew between 20 % and 80 % of the supply. Input capacitance is the charge that the input draws over one swing divided by the supply, at the middle slew and the lightest load. Leakage is the mean over every state of the inputs and the stored bit." ""
-    lappend lines "A constraint is the shortest time between the 50 % points of the two edges at which $output still ends right and its delay from the fixed edge grows by no more than 10 % over that of a distant edge. It is bisected at the lightest load and is the worst over the stored bits and side states tried. Setup, hold, recovery and removal are given at the first point of each slew axis (slew index $related_index of the clock and $constrained_index of the constrained pin), and the pulse widths at the first point of their own axis, because the kit's pulse widths at the slower points are bound by the slew rather than by the cell." ""
-    lappend lines "Energy is per clock edge that moves $output and is taken over the supply, so it includes the flop's own clock buffers. Our rise energy has the load's C V^2 taken off and our fall energy has nothing taken off, so rise plus fall is what the cell dissipates in one $output cycle. The kit splits C V^2 half and half between its $output tables and books the clock buffers on the $clock pin, so the kit's energy per cycle is the sum of its $output rise and fall energies and two of its $clock [expr {$edge eq "rising" ? "rise" : "fall"}] energies." ""
+    lappend lines [source_text $root $cell $hd $provenance $results \
+        " and takes the flop runs of char/sequential.tcl"] ""
+    lappend lines "Delay is taken from 50 % of the input to 50 % of the output, and slew between 20 % and 80 % of the supply. Input capacitance is the charge that the input draws over one swing divided by the supply, at the middle slew and the lightest load, and leakage is the mean over every state of the inputs and the stored bit. Energy per cycle is what the supply delivers over the two clock edges that take $output up and back down, the flop's own clock buffers included. It is the internal energy of both $output edges plus the load's C V^2, and our internal energy has C V^2 taken off the rising edge only. The kit splits C V^2 half and half between its $output tables and books the clock buffers on the $clock pin, so two of its $clock $clock_energy energies are added to its sum." ""
+    lappend lines "A constraint is the shortest time between the 50 % points of the two edges at which $output still ends right and its delay from the fixed edge grows by no more than 10 % over that of a distant edge. It is bisected at the lightest load and is the worst over the stored bits and side states tried. Every constraint is given at the first point of its slew axes (index $related_index of the clock and $constrained_index of the constrained pin), which is the point that the specify blocks of our Verilog models take. The pulse widths are compared there because the kit's widths at the slower points are bound by the slew rather than by the cell." ""
 
+    # Arcs and constraints
+    set arcs {}
+    set checks {}
     foreach corner $corners {
         lassign [dict get $results $corner] ours theirs
-        lappend lines "### $corner ([format %.2f [dict get $ours vdd]] V, [dict get $ours temp] C)" ""
-
-        # Clock to Q
-        lappend lines "$clock to $output:" ""
-        set rows {}
-        foreach point $points {
-            lappend rows {*}[edge_rows $ours $theirs $point]
-        }
-        lappend lines {*}[table {{Slew (ns)} {Load (fF)} Source {Rise delay (ps)} {Fall delay (ps)} \
-            {Rise slew (ps)} {Fall slew (ps)} {Rise energy (fJ)} {Fall energy (fJ)} {Energy per cycle (fJ)}} $rows] ""
-
-        # Clear to Q
-        set point [lindex $points 1]
-        lassign $point slew_index load_index
-        set slew [format %.4g [lindex [dict get $ours slews] $slew_index]]
-        set load [format %.3g [expr {[lindex [dict get $ours loads] $load_index] * 1e3}]]
-        lappend lines "$reset to $output, with $output high before the clear:" ""
-        set rows {}
-        foreach result [list $ours $theirs] source [list $cell "$hd, our bench"] {
-            lappend rows [list $slew $load $source \
-                [ps [point_value $result [dict get $result clear_arc cell_fall] {*}$point]] \
-                [ps [point_value $result [dict get $result clear_arc fall_transition] {*}$point]]]
-        }
-        set kit_path [project::kit_lib $corner]
-        set values {}
-        foreach name {cell_fall fall_transition} {
-            lassign [lookup [kit_table $kit_path $hd $reset "" timing $name] {*}$point] kit_slew kit_load value
-            set our_slew [lindex [dict get $ours slews] $slew_index]
-            if {abs($kit_slew - $our_slew) > 1e-4 * $our_slew} {
-                error "$name of $hd for $reset is at $kit_slew ns in the kit, not at $our_slew ns"
-            }
-            lappend values [ps $value]
-        }
-        lappend rows [list $slew $load "$hd, kit tables" {*}$values]
-        lappend lines {*}[table {{Slew (ns)} {Load (fF)} Source {Fall delay (ps)} {Fall slew (ps)}} $rows] ""
-
-        # Constraints
-        lappend lines "Constraints:" ""
-        lappend lines {*}[table [list Constraint {Related slew (ns)} {Constrained slew (ns)} "$cell (ps)" \
-            "$hd, our bench (ps)" "$hd, kit tables (ps)"] [constraint_rows $ours $theirs]] ""
+        lappend arcs {*}[flop_arc_rows $ours $theirs $middle]
+        lappend checks {*}[constraint_rows $ours $theirs]
     }
+    lappend lines {*}[table {Arc Corner {Slew (ns)} {Load (fF)} {Rise delay (ps)} {Fall delay (ps)} \
+        {Rise slew (ps)} {Fall slew (ps)} {Energy per cycle (fJ)}} $arcs] ""
+    lappend lines {*}[table [list Constraint Corner {Related slew (ns)} {Constrained slew (ns)} "$cell (ps)" \
+        "$hd, our bench (ps)" "$hd, kit tables (ps)"] $checks] ""
 
-    # Leakage
-    lappend lines {*}[leakage_section $cell $hd $corners $results]
-
-    render $gds $png
-    write_file [file join $root doc datasheets $cell.md] $lines
+    lappend lines {*}[leakage_table $cell $hd $corners $results]
+    return $lines
 }
 
 # HD REFERENCE
@@ -1066,14 +1060,15 @@ proc datasheet::reference {root cells} {
     set versions {}
     foreach cell $cells {
         foreach corner $corners {
-            set result [liberty::read_result $root $corner $cell]
+            set result [read_result $root $corner $cell]
             set version [simulator $root $result]
             if {$version ni $versions} {
                 lappend versions $version
             }
             set pin [lindex [dict get $result inputs] 0]
-            set ours [result_figures $result $pin $check_point]
-            set kit [kit_figures $result $pin $check_point]
+            set arc [result_arc $result $pin]
+            set ours [result_figures $result $arc $check_point]
+            set kit [kit_figures $result $arc $check_point]
             lassign $check_point slew_index load_index
             set slew [lindex [dict get $result slews] $slew_index]
             set load [lindex [dict get $result loads] $load_index]

@@ -1,4 +1,6 @@
-namespace eval measure {}
+namespace eval measure {
+    variable quiet 1e-9    ;# s over which a settled supply current is averaged
+}
 
 # WAVEFORM TABLE
 
@@ -148,12 +150,21 @@ proc measure::at {times values t} {
 
 # Energy drawn from a supply over a window, less its leakage. ngspice gives
 # the current into the source's positive node, so a supply that delivers
-# power has a negative current. Leakage is the current at the window's end,
-# where the cell has settled.
+# power has a negative current. Leakage is the mean current over the last
+# stretch of the window, where the cell has settled.
 proc measure::supply_energy {times current vdd from to} {
     set charge [expr {-[integral $times $current $from $to]}]
-    set leak [expr {-[at $times $current $to] * ($to - $from)}]
+    set stretch [expr {min($measure::quiet, ($to - $from) / 2.0)}]
+    set leak [expr {-[mean $times $current [expr {$to - $stretch}] $to] * ($to - $from)}]
     return [expr {$vdd * ($charge - $leak)}]
+}
+
+# Mean over [from, to]. A settled supply current still rings from sample
+# to sample under the trapezoidal method, by microamps at the 20 ps step
+# limit, so one sample of it is no measure of leakage; the trapezoidal
+# mean cancels the ringing.
+proc measure::mean {times values from to} {
+    return [expr {[integral $times $values $from $to] / ($to - $from)}]
 }
 
 # Internal energy of one output edge. The load's C V^2 is taken off only on

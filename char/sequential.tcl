@@ -401,13 +401,15 @@ proc sequential::clock_measure {table setup} {
     return $result
 }
 
-# Internal energy of one clock edge. Leakage is the current before the edge,
-# and the load's share on the rising edge is the charge that Q has taken by
-# the window's end, because at the heaviest loads Q still creeps towards the
-# rail there and the current at the end is not yet leakage.
+# Internal energy of one clock edge. Leakage is the mean current over the
+# stretch before the edge, and the load's share on the rising edge is the
+# charge that Q has taken by the window's end, because at the heaviest loads
+# Q still creeps towards the rail there and the current at the end is not
+# yet leakage.
 proc sequential::edge_energy {times current q vdd load from to} {
     set charge [expr {-[measure::integral $times $current $from $to]}]
-    set leak [expr {-[measure::at $times $current $from] * ($to - $from)}]
+    set before [expr {$from - $measure::quiet}]
+    set leak [expr {-[measure::mean $times $current $before $from] * ($to - $from)}]
     set swing [expr {[measure::at $times $q $to] - [measure::at $times $q $from]}]
     return [expr {$vdd * ($charge - $leak) - ($swing > 0 ? $load * $vdd * $swing : 0)}]
 }
@@ -839,7 +841,7 @@ proc sequential::leakage_deck {folder header setup states} {
         lappend vectors i(Vdd$k)
     }
     write_decks $folder [state_deck $setup $header $preludes $owners] $lines \
-        [list "op" "print [join $vectors]"]
+        [char::leakage_control $vectors]
 }
 
 # ONE RUN
@@ -883,7 +885,7 @@ proc sequential::run {corner_name cell name} {
         leakage {
             set states [states $setup]
             leakage_deck $folder $header $setup $states
-            set currents [char::read_prints [spice::run $deck] [llength $states]]
+            set currents [char::read_leakage [spice::run $deck] [llength $states]]
             set result {}
             foreach state $states current $currents {
                 dict lappend result leakage [list [logic::when $state] [expr {-$current * $vdd * 1e9}]]

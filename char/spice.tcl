@@ -1,4 +1,10 @@
-namespace eval spice {}
+namespace eval spice {
+    # ngspice's default of 1e-12 S across every junction draws more than
+    # the cells leak; the leakage runs check that a tenth of this moves
+    # no state by more than leak_tolerance.
+    variable gmin 1e-17
+    variable leak_tolerance 0.05
+}
 
 # Ports of the first .subckt in a netlist
 proc spice::ports {netlist cell} {
@@ -24,6 +30,7 @@ proc spice::header {title models netlist temp} {
     lappend lines ".include $netlist"
     lappend lines ".temp $temp"
     lappend lines ".option seed=1"
+    lappend lines ".option gmin=$spice::gmin"
     return $lines
 }
 

@@ -59,7 +59,7 @@ Findings
      - At ss the hd clock path through mux2_1, and2_1, or2_1 and clkbuf_4 rises in 1.07 ns and falls in 1.90 ns. Every low pulse at divide-by-1 is then 4.17 ns, a ratio of 0.83 against the 0.9 required. NAND-NAND gating gives 0.957.
      - high
      - A rise-fall skew budget of 0.25 ns at ss on the clock path, a NAND-NAND combine bound by name, clock cells sized for balanced edges, and an OpenSTA skew report before the pulse bench.
-     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1, ux_dly4_1 and ux_dfrtp_1 bound, clk_a's path differs by 0.033 ns and clk_b's by 0.025 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise less fall at ss. The pulse bench is not built yet.
+     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1, ux_dly4_1 and ux_dfrtp_1 bound, clk_a's path differs by 0.033 ns and clk_b's by 0.025 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise and fall delay at the middle point at both corners. The pulse bench is not built yet.
    * - R9
      - Global placement runs remove_buffers, which deleted the delay cell and the clk_out buffer of a probe block. The routed check would then fail on ux_dly4_1.
      - high
@@ -140,4 +140,14 @@ These findings come from the review of the first five cells, *Design review of t
      - R11's fix asked every table point to move by 10% when one stacked device is dropped. A dropped device carries one edge only and the output stage hides it at heavy load, so ux_dly4_1 met the rule only by giving up delay: 290 and 286 ps at tt (0.1225 ns, 8.8 fF) in the 8 sites where dlygate4sd3_1 gives 662.5 and 677.5 ps on our bench.
      - high
      - ux_dly4_1 is redrawn for the most delay that two-high stacks give in 8 sites: an input inverter, two stacked stages and the output inverter in six gate columns. Its rise and fall delays must be at least 0.6 of dlygate4sd3_1's at the middle point at both corners, with the full delay as the aim. The fault drops the pfet MP3B and must still fail arcs. Each table and corner with points under 10% is a listed miss.
-     - doc/dly4_stacks.md compares eight schematic arrangements from ``tclsh cells/dly4/study/stacks.tcl``, with dlygate4sd3_1 on the same bench. The committed Liberty gives 485.9 and 500.0 ps at tt (0.73 and 0.74 of dlygate4sd3_1) and 878.2 and 899.9 ps at ss (0.85 and 0.84), in 8 sites. The full delay is a row in signoff/pending. tests/dly4_fault.test.tcl reports all four delay and slew tables at every point at both corners. cell_fall moves by 23.5% at tt and 24.2% at ss at the middle point, and all eight tables and corners have points under 10%, each a listed miss with its count and range. In the signoff run the fault failed arcs and dly4_rises_with_load passed with a least step of 50.6 ps.
+     - doc/dly4_stacks.md compares eight schematic arrangements from ``tclsh cells/dly4/study/stacks.tcl``, with dlygate4sd3_1 on the same bench. The committed Liberty gives 487.0 and 500.0 ps at tt (0.74 and 0.74 of dlygate4sd3_1) and 878.3 and 899.9 ps at ss (0.85 and 0.84), in 8 sites. The full delay is a row in signoff/pending. tests/dly4_fault.test.tcl reports all four delay and slew tables at every point at both corners. cell_fall moves by 23.5% at tt and 24.2% at ss at the middle point, and all eight tables and corners have points under 10%, each a listed miss with its count and range. In the signoff run the fault failed arcs and dly4_rises_with_load passed with a least step of 50.6 ps.
+   * - R17
+     - signoff 1.6c takes width_um at the layout's bounding box, nwell overhang included (2.68 um for a 2.30 um cell), while the width rows gave hd's boundary width, so every cell as wide as hd was reported as missed.
+     - medium
+     - Each width row's bound is the hd counterpart's bounding box in the kit's GDS, its boundary plus 0.38 um, so both are measured alike. The LEF SIZE width list stays.
+     - signoff/uxen.limits.toml is the locked copy with the new bounds. In the signoff run every drawn cell's row is met: ux_nand4_1 2.68 um (at most 2.68), ux_and4_2 4.06 (4.06), ux_clkmux2_1 4.06 (4.52), ux_dly4_1 4.06 (4.06) and ux_dfrtp_1 9.58 (9.58). The four 'tool:' width rows are gone from signoff/pending. tests/widths.tcl still prints the LEF SIZE list, with its cases in tests/widths.test.tcl.
+   * - R18
+     - ngspice puts gmin (1e-12 S by default) across every junction. For the extracted ux_nand4_1 at tt with every input low the supply drew 1.85 pA at the default and about 0.006 pA at 1e-15 S, so the committed leakage was about 300 times the cell's own and came out nearly equal at tt and ss. signoff re-simulated with the same default and agreed with the error.
+     - medium
+     - Leakage runs, and signoff through its [spice] options, use a gmin at which the figure no longer moves when gmin falls tenfold.
+     - char/spice.tcl sets gmin to 1e-17 S in every deck, and signoff/uxen.toml sets the same. 1e-15 S was not low enough: that state still moved from 6.2 to 4.4 fA at 1e-16 S, and 4.16 fA at 1e-17 S moved by 2% at 1e-18 S. Each leakage run takes every state again at a tenth of gmin and fails if one moves by more than 5% (cases in tests/char.test.tcl). tests/leakage.test.tcl sums the off-currents of the four off pfets of ux_nand4_1 with every input high, each simulated alone, and meets the characterised state within 0.01% at both corners. Every cell's ss leakage is above its tt leakage there. The lower gmin moved delays of stacked cells by up to 4.7% (ux_nand4_1, A to Y fall at tt), because the stack nodes now start at their leakage level, and a run at 1e-18 S agreed within 0.2%. It also showed that the flop's edge energy took leakage from one sample of a supply current that rings by about 2 uA between 20 ps steps, and the energies now take the mean over a settled stretch instead (tests/char.test.tcl).

@@ -219,6 +219,36 @@ t::fails energy_window_past_end {window * outside the simulation *} {
 t::fails energy_empty_window {empty window *} {
     measure::supply_energy $char_test::pulse_times $char_test::pulse_current 1.8 2e-9 2e-9
 }
+# The same pulse over a settled current that rings by 2 uA from sample to
+# sample at a 20 ps step, as ngspice's trapezoidal method leaves it. One
+# sample of the current would misjudge the leakage by 2 uA, 20 fJ over this
+# window.
+namespace eval char_test {
+    variable ring_times {}
+    variable ring_current {}
+    for {set k 0} {$k <= 300} {incr k} {
+        set time [expr {$k * 20e-12}]
+        set pulse [expr {$time <= 1e-9 || $time >= 3e-9 ? 0.0 : -1e-3 * (1.0 - abs($time - 2e-9) / 1e-9)}]
+        lappend ring_times $time
+        lappend ring_current [expr {-1e-6 + ($k % 2 ? 2e-6 : -2e-6) + $pulse}]
+    }
+}
+t::case energy_ringing_leakage_removed {
+    set energy [measure::supply_energy $char_test::ring_times $char_test::ring_current 1.8 0.5e-9 6e-9]
+    t::near $energy [expr {1.8 * 1e-12}] 1.8e-15
+}
+t::case energy_ringing_flop_edge {
+    set q [lrepeat [llength $char_test::ring_times] 0.0]
+    set energy [sequential::edge_energy $char_test::ring_times $char_test::ring_current $q 1.8 0 1.0e-9 5e-9]
+    t::near $energy [expr {1.8 * 1e-12}] 1.8e-15
+}
+t::fails energy_flop_edge_without_lead_in {window * outside the simulation *} {
+    set q [lrepeat [llength $char_test::ring_times] 0.0]
+    sequential::edge_energy $char_test::ring_times $char_test::ring_current $q 1.8 0 0.5e-9 5e-9
+}
+t::case mean_of_ramp {
+    t::near [measure::mean {0 1 2} {0 1 2} 0.5 1.5] 1.0 1e-12
+}
 t::case internal_takes_load_on_charge_only {
     expr {[t::near [measure::internal_energy 1e-12 100e-15 1.8 1] [expr {1e-12 - 0.324e-12}] 1e-24]
           && [measure::internal_energy 1e-12 100e-15 1.8 0] == 1e-12}
@@ -484,4 +514,41 @@ t::fails prints_cut_value {garbled leakage result "i(vdd2)" for copy 1 in *} {
 }
 t::fails prints_nan_value {garbled leakage result "nan" for copy 1 in *} {
     char::read_prints [char_test::case_file prints_nan_value.out] 3
+}
+
+# LEAKAGE AT A TENTH OF GMIN
+
+# 0.59375 against 0.625 is exactly 5% in binary floating point
+t::case leakage_settled_at_limit {
+    expr {[char::leakage_settled 0.625 0.59375] && [char::leakage_settled 0.59375 0.625]}
+}
+t::case leakage_moved_past_limit {
+    expr {![char::leakage_settled 0.625 0.5937] && ![char::leakage_settled 0.5937 0.625]}
+}
+t::case leakage_zeros_tell_nothing {
+    expr {![char::leakage_settled 0.0 0.0]}
+}
+t::case leakage_good {
+    set values [char::read_leakage [char_test::case_file leakage_good.out] 3]
+    char_test::all_near $values {-6.01508e-12 -4.16334e-15 -1.03528e-14} 1e-22
+}
+t::fails leakage_rises_below_gmin {leakage of copy 1 moves from -4e-15 to -4.24e-15 A at a tenth of gmin in *} {
+    char::read_leakage [char_test::case_file leakage_moved_up.out] 3
+}
+t::fails leakage_falls_below_gmin {leakage of copy 2 moves from -1.035e-14 to -9.7e-15 A at a tenth of gmin in *} {
+    char::read_leakage [char_test::case_file leakage_moved_down.out] 3
+}
+t::fails leakage_no_check {no single gmin check in *} {
+    char::read_leakage [char_test::case_file leakage_no_check.out] 3
+}
+t::fails leakage_short_second {no leakage result for copy 2 in *} {
+    char::read_leakage [char_test::case_file leakage_short_second.out] 3
+}
+t::fails leakage_zero_state {leakage of copy 1 moves from 0 to 0 A at a tenth of gmin in *} {
+    char::read_leakage [char_test::case_file leakage_zero.out] 3
+}
+t::case leakage_deck_checks_lower_gmin {
+    set lines [char::leakage_control {i(Vdd0) i(Vdd1)}]
+    expr {$lines eq [list "op" "print i(Vdd0) i(Vdd1)" "echo gmin check at 1e-18" \
+        "option gmin=1e-18" "op" "print i(Vdd0) i(Vdd1)"]}
 }

@@ -33,7 +33,7 @@ module ux_clkmux2_1 (
         if (!A0 & S) (A1 => X) = (0.121, 0.125);
         if (A0 & S) (A1 => X) = (0.130, 0.167);
         if (!A0 & A1) (S => X) = (0.124, 0.147);
-        if (A0 & !A1) (S => X) = (0.208, 0.223);
+        if (A0 & !A1) (S => X) = (0.208, 0.224);
     endspecify
     // End of generated part
 endmodule

@@ -36,12 +36,12 @@ module ux_dfrtp_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.375, 0.370);
         (negedge RESET_B => (Q +: 1'b0)) = (0.180, 0.180);
-        $setuphold(posedge CLK, posedge D, 0.079, -0.023);
-        $setuphold(posedge CLK, negedge D, 0.127, -0.026);
+        $setuphold(posedge CLK, posedge D, 0.079, -0.024);
+        $setuphold(posedge CLK, negedge D, 0.128, -0.027);
         $recrem(posedge RESET_B, posedge CLK, -0.188, 0.222);
         $width(posedge CLK, 0.179);
-        $width(negedge CLK, 0.314);
-        $width(negedge RESET_B, 0.277);
+        $width(negedge CLK, 0.315);
+        $width(negedge RESET_B, 0.278);
     endspecify
     // End of generated part
 endmodule

@@ -1,0 +1,87 @@
+VERSION 5.7 ;
+
+MACRO nokit__buf_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 2.720 ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+  END VPWR
+END nokit__buf_1
+
+MACRO nokit__nand2_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.720 ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+  END A
+  PIN B
+    DIRECTION INPUT ;
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+  END VPWR
+END nokit__nand2_1
+
+MACRO nokit__dff_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 9.200 BY 2.720 ;
+  SITE unithd ;
+  PIN CLK
+    DIRECTION INPUT ;
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+  END D
+  PIN RESET_B
+    DIRECTION INPUT ;
+  END RESET_B
+  PIN Q
+    DIRECTION OUTPUT ;
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+  END VPWR
+END nokit__dff_1
+
+END LIBRARY

@@ -22,7 +22,7 @@ The NAND4 pull-down is a four-high nfet stack (W 0.65 um) with A nearest VGND, u
 
 ux_clkmux2_1 is an AOI22 mux with a select inverter and an output inverter, sized so that its rise and fall delays from A0 and A1 agree within about 30 ps at ss, because it sits on the block's clock path. The two inverters and the AOI22 are two diffusion islands, and the AOI22's output reaches the output inverter's gate on a short metal1 jumper, which the LEF carries as an obstruction.
 
-ux_dly4_1 is an input inverter, two inverting stages built as two-high stacks and the output inverter, six gate columns at L 0.15 um on two diffusion islands. Each island shares one supply contact between its two stages. The stacks are 0.42 um pfets over 0.65 um nfets, because the wider nfets load the stage ahead and gave the most delay of the arrangements in doc/dly4_stacks.md. At the datasheet's middle point (the committed Liberty) it gives 486 ps rise and 500 ps fall at tt and 878 and 900 ps at ss, which is 0.73 and 0.74 of dlygate4sd3_1 on our bench at tt and 0.85 and 0.84 at ss. dlygate4sd3_1 gets its full delay from 0.5 um channels. That delay is the aim, and it stays in signoff/pending. The first stage's output n1 crosses the input's gate contact on a short metal1 jumper.
+ux_dly4_1 is an input inverter, two inverting stages built as two-high stacks and the output inverter, six gate columns at L 0.15 um on two diffusion islands. Each island shares one supply contact between its two stages. The stacks are 0.42 um pfets over 0.65 um nfets, because the wider nfets load the stage ahead and gave the most delay of the arrangements in doc/dly4_stacks.md. At the datasheet's middle point (the committed Liberty) it gives 487 ps rise and 500 ps fall at tt and 878 and 900 ps at ss, which is 0.74 and 0.74 of dlygate4sd3_1 on our bench at tt and 0.85 and 0.84 at ss. dlygate4sd3_1 gets its full delay from 0.5 um channels. That delay is the aim, and it stays in signoff/pending. The first stage's output n1 crosses the input's gate contact on a short metal1 jumper.
 
 Dropping the third stage's pfet MP3B (the dly4_short_stack fault) shortens cell_fall at the middle point by 23.5% at tt and 24.2% at ss, and signoff's arcs check catches it. At the heaviest loads and slowest slews the output stage sets the delay, so cell_fall moves by less than 10% at 1 of 49 points at tt and 10 of 49 at ss, and cell_rise and the two slew tables move by less than 10% at many or all points. tests/dly4_fault.test.tcl reports every delay and slew table at every point at both corners, and each table and corner with a point under 10% is a listed miss in tests/misses and signoff/pending.
 
@@ -65,17 +65,17 @@ make
 make test
 ```
 
-`make` builds every drawn cell and its views. One batch Magic run per cell writes build/gds/CELL.gds and build/lef/CELL.lef, with its log in build/log/CELL.log. `signoff extract` then writes the extracted netlists of our cells and of their hd counterparts, the characteriser runs on them, and the Liberty files and Verilog models are written to build/lib and build/verilog. Each of these must equal its committed copy (cells/FUNCTION/CELL.lef, cells/FUNCTION/CELL.v, lib/uxen__CORNER.lib), and signoff's rebuilt check compares them, the Liberty figures within 1%.
+`make` builds every drawn cell and its views. One batch Magic run per cell writes build/gds/CELL.gds and build/lef/CELL.lef, with its log in build/log/CELL.log. `signoff extract` then writes the extracted netlists of our cells and of their hd counterparts, the characteriser runs on our cells, and the Liberty files and Verilog models are written to build/lib and build/verilog. Each of these must equal its committed copy (cells/FUNCTION/CELL.lef, cells/FUNCTION/CELL.v, lib/uxen__CORNER.lib), and signoff's rebuilt check compares them, the Liberty figures within 1%.
 
 `make` also runs the block through the flow scripts in $FLOW_HOME (build/block/ux), checks that every bound instance kept its cell (build/block/ux/binding.txt) and writes the OpenSTA skew report at ss (build/block/ux/skew.txt). signoff's routed check runs DRC and LVS on the routed GDS.
 
-`make datasheets` writes doc/datasheets/CELL.md with a layout picture and doc/hd_reference.md from the characterisation results. The pages are committed and are not rebuilt in CI.
+`make datasheets` characterises the hd counterparts and the kit's two flops on the same bench, and then writes doc/datasheets/CELL.md with a layout picture and doc/hd_reference.md. The pages are committed and are not rebuilt in CI, so the hd cells are not characterised there.
 
-`make test` runs the unit tests (`tclsh tests/run.tcl`, which closes with a line of the form "N passed, N failed") and then `signoff run signoff/uxen.toml`. A single test file can be run by name, for example `tclsh tests/run.tcl bands`.
+`make test` runs the unit tests (`tclsh tests/run.tcl`, which closes with a line of the form "N passed, N failed") and then `signoff run signoff/uxen.toml`, one after the other, and prints the time of each. A single test file can be run by name, for example `tclsh tests/run.tcl bands`.
 
-CI runs .ci/run. It installs whatever tool is missing, prints the open items of signoff/pending and calls make for the build, the unit tests and signoff. It also prints the width list from `tclsh tests/widths.tcl`, and the time of each step. CI passes on SIGNOFF PASS or SIGNOFF OPEN and fails on any other verdict.
+CI runs .ci/run. It installs whatever tool is missing, prints the open items of signoff/pending, calls make for the build and then `make test`, exactly as above. It also prints the width list from `tclsh tests/widths.tcl`, and the time of each step. CI passes on SIGNOFF PASS or SIGNOFF OPEN and fails on any other verdict.
 
-Note that signoff's own width rows measure the layout's bounding box, which includes the 0.19 um nwell overhang on each side (2.68 um for ux_nand4_1 in the signoff run quoted below). The width list reads the LEF SIZE instead.
+signoff's width rows measure the layout's bounding box, which includes the 0.19 um nwell overhang on each side (2.68 um for ux_nand4_1). Their bounds are the hd counterparts' bounding boxes in the kit's GDS, so both are measured alike. The width list reads the LEF SIZE.
 
 ## Characterisation
 
@@ -86,13 +86,13 @@ char/char.tcl simulates exactly the netlist that `signoff extract` writes (build
 | tt_025C_1v80 | tt | 1.80 | 25 |
 | ss_100C_1v60 | ss | 1.60 | 100 |
 
-Each cell takes the slew and load axes of its hd counterpart from the kit's Liberty of the same corner. Delay is taken at 50% and slew between 20% and 80% of the supply. The side inputs sit at the state that sensitises the arc, and a pin with more than one such state gets one timing group for each, with its `when`. Input capacitance is the charge the driver delivers over one swing, at the middle slew and the lightest load. Internal energy is the supply energy of each output edge less leakage, with the load's C V^2 taken off only on the rising edge, where the supply charges the load. Leakage is taken in every input state, and cell_leakage_power is their mean. char/liberty.tcl writes the Liberty and char/specify.tcl writes each model's specify block from the committed tt Liberty at the slew and load of index 2.
+Each cell takes the slew and load axes of its hd counterpart from the kit's Liberty of the same corner. Delay is taken at 50% and slew between 20% and 80% of the supply. The side inputs sit at the state that sensitises the arc, and a pin with more than one such state gets one timing group for each, with its `when`. Input capacitance is the charge the driver delivers over one swing, at the middle slew and the lightest load. Internal energy is the supply energy of each output edge less leakage, with the load's C V^2 taken off only on the rising edge, where the supply charges the load. Leakage there is the mean supply current over 1 ns of settled time, because the settled current rings by microamps from one 20 ps step to the next. Leakage is taken in every input state, and cell_leakage_power is their mean. Every deck sets gmin, the conductance that ngspice puts across each junction, to 1e-17 S (char/spice.tcl), and signoff's [spice] options set the same. At ngspice's default of 1e-12 S the junctions drew more than the cells leak: 1.85 pA for ux_nand4_1 at tt with every input low, against 4.2 fA at 1e-17 S. The leakage run takes every state again at a tenth of gmin and fails if any state moves by more than 5% there. char/liberty.tcl writes the Liberty and char/specify.tcl writes each model's specify block from the committed tt Liberty at the slew and load of index 2.
 
-The same runs characterise the extracted sky130_fd_sc_hd__nand4_1 and __and4_2. doc/hd_reference.md sets them beside the kit's own tables as the second simulation that checks the characteriser, and the datasheets compare each cell with its counterpart on our bench. Note that our A input is the one nearest VGND, where hd's A is nearest the output, so our A behaves like hd's D.
+`make datasheets` runs the same characteriser on the extracted hd counterparts. doc/hd_reference.md sets them beside the kit's own tables as the second simulation that checks the characteriser, and the datasheets compare each cell with its counterpart on our bench. Note that our A input is the one nearest VGND, where hd's A is nearest the output, so our A behaves like hd's D.
 
 ### Flops
 
-Flops are listed in char/sequential.tsv by their output and their Liberty ff attributes (clocked_on, next_state, clear), and char/sequential.tcl characterises them. A flop takes the delay axes of its hd counterpart and the axes of the counterpart's setup and pulse-width tables (0.01, 0.5 and 1.5 ns at tt, 0.01, 2.5 and 5 ns at ss). The kit's sky130_fd_sc_hd__dfrtp_1 and __dfrtn_1 are characterised with them.
+Flops are listed in char/sequential.tsv by their output and their Liberty ff attributes (clocked_on, next_state, clear), and char/sequential.tcl characterises them. A flop takes the delay axes of its hd counterpart and the axes of the counterpart's setup and pulse-width tables (0.01, 0.5 and 1.5 ns at tt, 0.01, 2.5 and 5 ns at ss). `make datasheets` characterises the kit's sky130_fd_sc_hd__dfrtp_1 and __dfrtn_1 with them, and the unit tests run their own one-point bisections on the extracted dfrtp_1.
 
 | Run | Copies | Figures |
 |---|---|---|
@@ -105,7 +105,7 @@ Flops are listed in char/sequential.tsv by their output and their Liberty ff att
 
 A constraint is found by bisection inside one ngspice process. A short transient first takes one copy of each start state to its stored bit, and its node voltages become .nodeset lines of the test circuit, so every later transient simulates only the test edges. The control section runs at the passing end, which also gives the reference clock-to-Q, then at the failing end, then halves each copy's bracket 12 times, moving the edge with `alter` on its PWL source. A point passes while Q ends within 10% of the right rail and crosses 50% at most 10% later than at the passing end; at removal Q must stay below 10% of the supply. The stated value is the passing end of the last bracket. A copy that fails at its passing end or passes at its failing end stops the run with an error. Brackets grow with the copy's slower ramp (from -(ramp + 1.5 ns) to ramp + 2.5 ns, and from 0 to ramp + 4 ns for pulse widths), so a step is 1 to 5 ps.
 
-The delay tables take one run per input slew rather than one of 49 copies, because ngspice's subcircuit expansion grows with the square of the copies and 49 flops take 30 s to parse. A flop takes about 6 min of ngspice time at tt and 8 min at ss, in 45 runs of which the longest takes 45 s. A flop's specify block has its delays at the same table point as the other cells, and its $setuphold (one for each data edge), $recrem and $width limits at index 0 of the constraint axes.
+The delay tables take one run per input slew rather than one of 49 copies, because ngspice's subcircuit expansion grows with the square of the copies and 49 flops take 30 s to parse. ux_dfrtp_1 took 608 s of ngspice time at tt and 675 s at ss, in 45 runs each, in a `make char` on 8 cores with every run of every cell side by side. A flop's specify block has its delays at the same table point as the other cells, and its $setuphold (one for each data edge), $recrem and $width limits at index 0 of the constraint axes.
 
 ## Layout generator
 

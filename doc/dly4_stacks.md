@@ -104,12 +104,12 @@ The drawn cell, extracted by `signoff extract` and characterised by `make char`,
 
 | Cell | Corner | Rise (ps) | Fall (ps) | Share of dlygate4sd3_1 | Energy per cycle (fJ) |
 |---|---|---|---|---|---|
-| ux_dly4_1 | tt | 485.9 | 500.0 | 0.73 / 0.74 | 79.7 |
+| ux_dly4_1 | tt | 487.0 | 500.0 | 0.74 / 0.74 | 79.7 |
 | dlygate4sd3_1 | tt | 662.5 | 677.5 | 1 | 83.7 |
-| ux_dly4_1 | ss | 878.2 | 899.9 | 0.85 / 0.84 | 74.1 |
+| ux_dly4_1 | ss | 878.3 | 899.9 | 0.85 / 0.84 | 74.1 |
 | dlygate4sd3_1 | ss | 1030.3 | 1068.0 | 1 | 77.7 |
 
-The extracted cell is 30 to 32 ps slower at tt and 51 to 54 ps slower at ss than the 0.8 fF estimate, because its wiring and junctions load n1, n2 and n3 by more. The dlygate4sd3_1 energy from characterisation agrees with the study's bench within 1%.
+The extracted cell is 30 to 33 ps slower at tt and 51 to 54 ps slower at ss than the 0.8 fF estimate, because its wiring and junctions load n1, n2 and n3 by more. The dlygate4sd3_1 energy from characterisation agrees with the study's bench within 1%.
 
 The fault dly4_short_stack drops MP3B. tests/dly4_fault.test.tcl characterises the patched cell and reports every delay and slew table at both corners. At the middle point cell_fall moves by -23.5% at tt and -24.2% at ss, but at the heaviest load with the slowest slew only by -9.6% and -6.2%, so the tables that move by less than 10% somewhere are listed misses.
 
