@@ -3,9 +3,7 @@ set root [file dirname [file dirname [file dirname $here]]]
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
-foreach part {kit spice measure project} {
-    source [file join $root char $part.tcl]
-}
+source [file join $root char char.tcl]
 
 namespace eval stacks {
     variable cell ux_dly4_1
@@ -15,8 +13,6 @@ namespace eval stacks {
     variable wires {0.4 0.8}                ;# fF on every internal node
     variable drawn b3                       ;# arrangement whose devices are dropped
     variable drop_wire 0.4
-    variable start 0.5e-9
-    variable margin 20e-12
     variable dir [file join $::root build study_dly4]
 
     # Gate pitches and the edge allowance, um
@@ -226,97 +222,39 @@ proc stacks::write_lines {path lines} {
 
 # BENCH
 
-# The char bench: one copy per load, a straight ramp whose 20-80% time is
-# the slew, A rising at start and falling one half period later. The half
-# period allows 40 ns/pF of load, twice what char allows, because a weak
-# stage ahead of the output leaves a slow tail at the heaviest ss load.
-proc stacks::hold_time {slew loads} {
-    return [expr {$slew * 1e-9 / 0.6 + 4e-9 + 40e-9 * [tcl::mathfunc::max {*}$loads]}]
-}
-
-proc stacks::deck {path header cell vdd slew loads} {
-    variable start
-    set ramp [expr {$slew * 1e-9 / 0.6}]
-    set hold [hold_time $slew $loads]
-    set second [expr {$start + $hold}]
-    set lines $header
-    set vectors {}
-    set copy 0
-    foreach load $loads {
-        lappend lines "Vdd$copy vdd$copy 0 $vdd"
-        lappend lines [format "Vin%d in%d 0 PWL(0 0 %.6e 0 %.6e %s %.6e %s %.6e 0)" \
-            $copy $copy $start [expr {$start + $ramp}] $vdd $second $vdd [expr {$second + $ramp}]]
-        lappend lines "X$copy in$copy 0 0 vdd$copy vdd$copy out$copy $cell"
-        lappend lines [format "C%d out%d 0 %.6e" $copy $copy [expr {$load * 1e-12}]]
-        lappend vectors v(in$copy) v(out$copy) i(Vdd$copy)
-        incr copy
-    }
-    lappend lines ".option trtol=1 reltol=1e-5"
-    lappend lines [format ".tran 1e-11 %.6e 0 2e-11" [expr {$start + 2 * $hold}]]
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" "run"
-    lappend lines "wrdata wave.txt [join $vectors]" "quit" ".endc"
-    spice::write $path $lines
-}
-
-# Delay, output slew and supply energy of each copy. The energy is what the
-# cell's supply gives over both edges, so it takes in the load's C V^2.
-proc stacks::measure {table vdd slew loads} {
-    variable start
-    variable margin
-    set hold [hold_time $slew $loads]
-    set times [measure::column $table time]
-    set windows [list rise [list [expr {$start - $margin}] [expr {$start + $hold - $margin}]] \
-        fall [list [expr {$start + $hold - $margin}] [expr {[lindex $times end] - 1e-12}]]]
-    set results {}
-    set copy 0
-    foreach load $loads {
-        set input [measure::column $table v(in$copy)]
-        set output [measure::column $table v(out$copy)]
-        set supply [measure::column $table i(vdd$copy)]
-        set result [dict create load $load]
-        set energy 0.0
-        foreach {edge window} $windows {
-            lassign $window from to
-            lassign [measure::edge $times $input $output $vdd $edge $edge $from] delay transition
-            set settled [measure::at $times $output $to]
-            set rail [expr {$edge eq "rise" ? $vdd : 0}]
-            if {abs($settled - $rail) > 0.02 * $vdd} {
-                error "copy $copy ($load pF) has not settled at [format %.3g $to] s"
-            }
-            dict set result $edge [expr {$delay * 1e12}]
-            dict set result ${edge}_slew [expr {$transition * 1e12}]
-            set energy [expr {$energy + [measure::supply_energy $times $supply $vdd $from $to]}]
-        }
-        dict set result energy [expr {$energy * 1e15}]
-        lappend results $result
-        incr copy
-    }
-    return $results
-}
-
-# One run in its own folder: netlist, deck, ngspice, measurement
+# One run in its own folder on the char arc bench, with delays and slews in
+# ps and the energy per cycle in fJ. The half period allows 40 ns/pF of load,
+# twice what char allows, because a weak stage ahead of the output leaves a
+# slow tail at the heaviest ss load.
 proc stacks::simulate {name corner_name netlist cell loads {slew_index 3}} {
     variable dir
-    variable ports
     variable reference
-    if {[spice::ports $netlist $cell] ne $ports} {
-        error "$cell in $netlist does not have the ports $ports"
-    }
     set corner [project::corner $::root $corner_name]
     set vdd [dict get $corner vdd]
     lassign [kit::axes [project::kit_lib $corner_name] $reference] slews
     set slew [lindex $slews $slew_index]
+    set hold [expr {$slew * 1e-9 / 0.6 + 4e-9 + 40e-9 * [tcl::mathfunc::max {*}$loads]}]
     set folder [file join $dir $corner_name $name]
     file mkdir $folder
     spice::write_init $folder
     set models [kit::model_section [project::model_lib] [dict get $corner process]]
     set header [spice::header "$cell $name at $corner_name" $models $netlist [dict get $corner temp]]
     set deck [file join $folder deck.sp]
-    deck $deck $header $cell $vdd $slew $loads
+    char::arc_deck $deck $header $cell [spice::ports $netlist $cell] A {} $vdd [list $slew] $loads X $hold
     spice::run $deck
     set wave [file join $folder wave.txt]
-    set results [measure [measure::read_table $wave] $vdd $slew $loads]
+    set arcs [char::measure_arc [measure::read_table $wave] [list $slew] $loads $vdd positive_unate $hold]
     file delete $wave
+
+    # Internal energies leave out the load's C V^2
+    set results {}
+    foreach load $loads rise [dict get $arcs cell_rise] fall [dict get $arcs cell_fall] \
+        rise_slew [dict get $arcs rise_transition] fall_slew [dict get $arcs fall_transition] \
+        rise_power [dict get $arcs rise_power] fall_power [dict get $arcs fall_power] {
+        lappend results [dict create load $load rise [expr {$rise * 1e3}] fall [expr {$fall * 1e3}] \
+            rise_slew [expr {$rise_slew * 1e3}] fall_slew [expr {$fall_slew * 1e3}] \
+            energy [expr {($rise_power + $fall_power + $load * $vdd * $vdd) * 1e3}]]
+    }
     return $results
 }
 
