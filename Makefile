@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 # FUNCTION/CELL, one per layout source
-CELLS := nand4/ux_nand4_1 and4/ux_and4_2 clkmux2/ux_clkmux2_1 dly4/ux_dly4_1 dfrtp/ux_dfrtp_1
+CELLS := nand4/ux_nand4_1 and4/ux_and4_2 clkmux2/ux_clkmux2_1 dly4/ux_dly4_1 dfrtp/ux_dfrtp_1 dfrtn/ux_dfrtn_1
 NAMES := $(notdir $(CELLS))
 GDS := $(NAMES:%=build/gds/%.gds)
 LEF := $(NAMES:%=build/lef/%.lef)

@@ -46,14 +46,13 @@ module cc_dfrtp (
     ux_dfrtp_1 u (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B));
 endmodule
 
-// hd cell until ux_dfrtn_1 is drawn
 module cc_dfrtn (
     output wire Q,
     input  wire CLK_N,
     input  wire D,
     input  wire RESET_B
 );
-    sky130_fd_sc_hd__dfrtn_1 u (.Q(Q), .CLK_N(CLK_N), .D(D), .RESET_B(RESET_B));
+    ux_dfrtn_1 u (.Q(Q), .CLK_N(CLK_N), .D(D), .RESET_B(RESET_B));
 endmodule
 
 // hd cell until ux_clkinv_2 is drawn

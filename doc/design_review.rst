@@ -59,7 +59,7 @@ Findings
      - At ss the hd clock path through mux2_1, and2_1, or2_1 and clkbuf_4 rises in 1.07 ns and falls in 1.90 ns. Every low pulse at divide-by-1 is then 4.17 ns, a ratio of 0.83 against the 0.9 required. NAND-NAND gating gives 0.957.
      - high
      - A rise-fall skew budget of 0.25 ns at ss on the clock path, a NAND-NAND combine bound by name, clock cells sized for balanced edges, and an OpenSTA skew report before the pulse bench.
-     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1, ux_dly4_1 and ux_dfrtp_1 bound, clk_a's path differs by 0.033 ns and clk_b's by 0.025 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise and fall delay at the middle point at both corners. The pulse bench is not built yet.
+     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1, ux_dly4_1, ux_dfrtp_1 and ux_dfrtn_1 bound, clk_a's path differs by 0.020 ns and clk_b's by 0.028 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise and fall delay at the middle point at both corners. The pulse bench is not built yet.
    * - R9
      - Global placement runs remove_buffers, which deleted the delay cell and the clk_out buffer of a probe block. The routed check would then fail on ux_dly4_1.
      - high
@@ -79,7 +79,7 @@ Findings
      - signoff runs faults last with the cores shared. A switch fault that rebuilds the block (about 4 min) and simulates about 1.9 us per corner on one core costs about 20 min and pushes CI to about 68 min.
      - high
      - ux_dfrtn_1 is drawn with the footprint and pin places of ux_dfrtp_1, and the fault's build swaps masters in the routed database. The pulse bench toggles as soon as the switch settles, and its cost is measured and kept in the CI budget.
-     - .ci/run prints the time of each step. cells/dfrtp/dfrtp_core.tcl draws ux_dfrtp_1 so that ux_dfrtn_1 can take the same footprint and pin places with only its clock inverters' outputs swapped (a scratch build of that variant passed drc, lvs, lef and logic with matching pin rectangles). ux_dfrtn_1, the switch fault and the pulse bench are not built yet.
+     - .ci/run prints the time of each step. cells/dfrtp/dfrtp_core.tcl draws ux_dfrtp_1 and ux_dfrtn_1 with one footprint and the same pin rectangles, and signoff's drawn and models checks pass on both. The switch's four stages are bound to ux_dfrtn_1. tests/swap.test.tcl runs block/swap/run.sh on the routed block: all four become ux_dfrtp_1 in place with CLK on the net that CLK_N had, and the new GDS holds them, in about 5 s. The switch fault and the pulse bench are not built yet.
    * - R13
      - Loading the models through the ``.lib`` section takes 5 to 7 s per ngspice run, and 2,736 sequential bisection runs at 6 s take 34 min on 8 cores.
      - high

@@ -8,7 +8,7 @@ The block divides one source clock by 1, 2, 4 or 8 and switches glitch-free betw
 
 ## Cells
 
-Our widths are read from the SIZE line of the committed LEF (2.300 um for ux_nand4_1, 3.680 um for ux_and4_2, ux_clkmux2_1 and ux_dly4_1, 9.200 um for ux_dfrtp_1), and a site is 0.46 um. The hd widths are those that `tclsh tests/widths.tcl` reads from the kit's LEF.
+Our widths are read from the SIZE line of the committed LEF (2.300 um for ux_nand4_1, 3.680 um for ux_and4_2, ux_clkmux2_1 and ux_dly4_1, 9.200 um for ux_dfrtp_1 and ux_dfrtn_1), and a site is 0.46 um. The hd widths are those that `tclsh tests/widths.tcl` reads from the kit's LEF.
 
 | Cell | Function | Width (sites) | hd counterpart | hd width (sites) |
 |---|---|---|---|---|
@@ -17,6 +17,7 @@ Our widths are read from the SIZE line of the committed LEF (2.300 um for ux_nan
 | ux_clkmux2_1 | X = S ? A1 : A0 | 8 | sky130_fd_sc_hd__mux2_1 | 9 |
 | ux_dly4_1 | X = A, delayed | 8 | sky130_fd_sc_hd__dlygate4sd3_1 | 8 |
 | ux_dfrtp_1 | Q = D at rising CLK, cleared while RESET_B is low | 20 | sky130_fd_sc_hd__dfrtp_1 | 20 |
+| ux_dfrtn_1 | Q = D at falling CLK_N, cleared while RESET_B is low | 20 | sky130_fd_sc_hd__dfrtn_1 | 20 |
 
 The NAND4 pull-down is a four-high nfet stack (W 0.65 um) with A nearest VGND, under four parallel 1.0 um hvt pull-ups. ux_and4_2 is the same NAND4 core, mirrored, sharing its VGND and VPWR contacts with a two-finger output inverter. We aim for 7 sites for ux_and4_2 and have not met it. In 7 sites the output crossing and the inverter's gate contact could not both be reached in li1 at 0.17 um spacing. The aim stays open in signoff/pending.
 
@@ -26,9 +27,11 @@ ux_dly4_1 is an input inverter, two inverting stages built as two-high stacks an
 
 Dropping the third stage's pfet MP3B (the dly4_short_stack fault) shortens cell_fall at the middle point by 23.5% at tt and 24.2% at ss, and signoff's arcs check catches it. At the heaviest loads and slowest slews the output stage sets the delay, so cell_fall moves by less than 10% at 1 of 49 points at tt and 10 of 49 at ss, and cell_rise and the two slew tables move by less than 10% at many or all points. tests/dly4_fault.test.tcl reports every delay and slew table at every point at both corners, and each table and corner with a point under 10% is a listed miss in tests/misses and signoff/pending.
 
-ux_dfrtp_1 is a master-slave flop of 28 devices: a clocked-inverter input and a clocked NAND holding stage in the master, a pass gate, a NAND with RESET_B and a clocked-inverter holding stage in the slave, and an output inverter. The clock, inverted clock and reset run on metal1 lines across the cell, and RESET_B's LEF pin includes its metal1 line. cells/dfrtp/dfrtp_core.tcl draws it so that ux_dfrtn_1 can share its footprint and pin places, with only the clock inverters' outputs swapped. It is 20 sites, and the aim of 19 is not met.
+ux_dfrtp_1 is a master-slave flop of 28 devices: a clocked-inverter input and a clocked NAND holding stage in the master, a pass gate, a NAND with RESET_B and a clocked-inverter holding stage in the slave, and an output inverter. The clock, inverted clock and reset run on metal1 lines across the cell, and RESET_B's LEF pin includes its metal1 line. It is 20 sites, and the aim of 19 is not met.
 
-The other four cells of the plan (ux_dfrtn_1, ux_clkinv_2, ux_clkbuf_4 and ux_conb_1) are not drawn yet. Each has a row in signoff/pending.
+ux_dfrtn_1 is the same layout from cells/dfrtp/dfrtp_core.tcl with the clock inverters' outputs landed on the other metal1 line each, so the master is open while CLK_N is high and Q takes D at its falling edge. The two flops have one footprint and the same pin places, CLK_N standing where CLK stands. block/swap/run.sh replaces the switch's four ux_dfrtn_1 by ux_dfrtp_1 in the routed database, moving CLK_N's net onto CLK, and streams a new GDS from its DEF in about 5 s (tests/swap.test.tcl). That swap is how the switch fault will plant its rising-edge enables.
+
+The other three cells of the plan (ux_clkinv_2, ux_clkbuf_4 and ux_conb_1) are not drawn yet. Each has a row in signoff/pending.
 
 Every drive of one function lives in cells/FUNCTION/:
 

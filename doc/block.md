@@ -23,8 +23,8 @@ Each wrapper holds one cell named u, so a bound instance is named b_NAME.u in th
 | b_div_mux | cc_mux2 | ux_clkmux2_1 | Raw clk_a at ratio 1, otherwise the counter tap (side A's clock) |
 | b_req_a, b_req_b | cc_and4 | ux_and4_2 | Request terms |
 | b_dly_a1, b_dly_b1 | cc_dly | ux_dly4_1 | Delay on each first stage's feedback to the other side |
-| b_stage_a1, b_stage_a2 | cc_dfrtn | sky130_fd_sc_hd__dfrtn_1 | Side A's stages on falling clk_div; a2 is A's enable |
-| b_stage_b1, b_stage_b2 | cc_dfrtn | sky130_fd_sc_hd__dfrtn_1 | Side B's stages on falling clk_b; b2 is B's enable |
+| b_stage_a1, b_stage_a2 | cc_dfrtn | ux_dfrtn_1 | Side A's stages on falling clk_div; a2 is A's enable |
+| b_stage_b1, b_stage_b2 | cc_dfrtn | ux_dfrtn_1 | Side B's stages on falling clk_b; b2 is B's enable |
 | b_gate_a, b_gate_b | cc_nand4 | ux_nand4_1 | Gate each clock with its enable (clock on D, enable on C) |
 | b_combine | cc_nand4 | ux_nand4_1 | Second NAND of the NAND-NAND combine |
 | b_out | cc_buf | sky130_fd_sc_hd__clkbuf_4 | Drives clk_out |
@@ -40,7 +40,7 @@ The quiet term counts an unknown stage as quiet, so in RTL simulation the first 
 Each side passes its request through two flops on the falling edge of its own clock and gates its clock with the second stage, its enable. The gated clocks are combined NAND-NAND. The switch must also keep these rules.
 
 - sel is synchronised into the clk_a domain and held. The held select moves towards B only while A's enable is high, and back towards A only once B's enable, synchronised onto clk_a, is high. Synchronising sel without the hold still lets both first stages capture at once (a 1.3 ns pulse with overlap in the study).
-- Each request is the held select pointing at its side, the other side's delayed first stage low, the other side's enable low and the run flag high, a four-input term. ux_dly4_1 delays the first stage's feedback, so that the other side's enable blocks a request before its first stage releases it. In the routed block ux_dly4_1 gives that feedback 0.44 ns at tt and 0.75 to 0.77 ns at ss (OpenSTA's report_dcalc on the routed netlist with its SPEF and our Liberty). The study held the switch for feedback delays from 0.2 to 6 ns.
+- Each request is the held select pointing at its side, the other side's delayed first stage low, the other side's enable low and the run flag high, a four-input term. ux_dly4_1 delays the first stage's feedback, so that the other side's enable blocks a request before its first stage releases it. In the routed block ux_dly4_1 gives that feedback 0.44 to 0.45 ns at tt and 0.75 to 0.77 ns at ss (OpenSTA's report_dcalc on the routed netlist with its SPEF and our Liberty). The study held the switch for feedback delays from 0.2 to 6 ns.
 - rst_n only removes the requests. Each enable then drops on its own falling edge, and the counter clear and the div load come once all four stages have been seen low on two clk_a edges. Both clocks must run while rst_n is low.
 - The counter must reach a known state in RTL simulation without waiting for that clear.
 
@@ -55,6 +55,7 @@ Besides the plan's 16 phase offsets, four flip-backs and one reset in mid-switch
 - block/flow/keep_bound.tcl connects the supplies of every bound instance and sets dont_touch on it before floorplan and before global placement, because global_connect skips a dont_touch instance and the floorplan's timing repair could otherwise resize a bound cell.
 - CTS must rewire the clock pins of bound flops and clock gates, which a dont_touch instance refuses, so block/flow/release_bound.tcl releases them for CTS alone and keep_bound.tcl keeps them again after it. The bound clock inverter stays kept, because repair_clock_inverters would replace it by one clone per register, and CTS builds trees only on clk_b and side A's clock, not on clk_a, which feeds that inverter. CTS timing repair is skipped.
 - block/flow/clkctrl.sdc declares the two source clocks asynchronous, takes sel, rst_n and div as asynchronous inputs, and removes two kinds of path that the switch makes safe by construction: the clear's release of the stages, which have D = Q = 0 then, and the D input of each side's first stage, which is a synchroniser of the other side's state.
+- block/swap/run.sh makes every instance of one master again in place as another, moving each net to the pin of the same name or the one given (CLK_N=CLK for the switch's flops), writes the database and DEF, and streams the GDS with the flow's def2stream.py. OpenROAD's swapMaster refuses masters whose pins differ in name, so the instances are made again.
 - After routing, block/check_binding.tcl reads the routed netlist and requires every b_* instance with the cell that bind_ux.v gives it, and no hd counterpart of a drawn ux cell anywhere. signoff's routed check then runs DRC and LVS on the routed GDS.
 
 ## Skew at ss
@@ -63,8 +64,8 @@ Besides the plan's 16 phase offsets, four flip-backs and one reset in mid-switch
 
 | Source | Rise (ns) | Fall (ns) | Difference (ns) |
 |---|---|---|---|
-| clk_a | 1.141 | 1.173 | -0.033 |
-| clk_b | 0.900 | 0.925 | -0.025 |
+| clk_a | 1.206 | 1.226 | -0.020 |
+| clk_b | 0.936 | 0.963 | -0.028 |
 
 Both paths meet the budget. Before ux_clkmux2_1 was bound, the hd mux2_1 in the clk_a path rose in 0.26 ns and fell in 0.69 ns, and the clk_a path differed by 0.467 ns.
 
