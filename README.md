@@ -125,15 +125,15 @@ tests/check_bands.py reads a written GDS with KLayout and compares its nwell, ns
 
 ## CI budget
 
-CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed on this 8-core machine for a fresh clone of commit 6ec4909 with an empty HOME, 10 min 49 s in all. No run on a 2-core machine has been made.
+CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed for fresh clones with an empty HOME and a copy of shared/ beside them: commit b6b0579 on this 8-core machine, 9 min 2 s in all, and commit 5959f2d with its cores limited to two (`taskset -c 0,1 bash .ci/run`, nproc 2), 19 min 58 s in all. The two commits differ only in the stack study, which CI does not run. Both ended in SIGNOFF OPEN with only the pulse bench's row open.
 
-| Step | Budget on 8 cores (min) | Measured on 8 cores |
-|---|---|---|
-| Build and extract the cells | 4 | 4 s for the five drawn cells and the extraction of them, their hd counterparts and the kit's two flops |
-| Characterise 9 cells and their hd counterparts at two corners | 10 | 475 s for the five drawn cells, their hd counterparts and sky130_fd_sc_hd__dfrtn_1 (64 min of CPU time for the whole CI run). Each flop takes about 6 min of ngspice time at tt and 8 at ss, so the remaining cells, ux_dfrtn_1 above all, will take this step past its budget unless the runs get faster |
-| Two block runs | 6 | 82 s for the ux block with its binding check and skew report; the hd block is not built yet |
-| Unit tests | 2 | 44 s, of which the dly4 fault-size test characterises a patched copy at both corners |
-| signoff run without faults, pulse bench included | 20 | 44 s for the whole run with its four faults. The pulse bench is not built yet. |
-| Faults, after the rest | 15 | 27 s for the four faults, inside the signoff run above |
-| Margin | 3 | |
-| Total | 60 | 10 min 49 s |
+| Step | Budget on 8 cores (min) | Measured on 8 cores | Measured on 2 cores |
+|---|---|---|---|
+| Build and extract the cells | 4 | 5 s for the five drawn cells and the extraction of them, their hd counterparts and the kit's two flops | 11 s |
+| Characterise our cells at two corners | 10 | 312 s for the five drawn cells (43 min of CPU time for the whole CI run). The hd counterparts are characterised only under `make datasheets` | 933 s (36 min of CPU time for the whole run) |
+| Two block runs | 6 | 105 s for the ux block with its binding check and skew report; the hd block is not built yet | 97 s |
+| Unit tests | 2 | 78 s, of which the dly4 fault-size test characterises a patched copy at both corners | 72 s |
+| signoff run without faults, pulse bench included | 20 | 40 s for the whole run with its four faults. The pulse bench is not built yet | 84 s |
+| Faults, after the rest | 15 | 23 s for the four faults, inside the signoff run above | 42 s, inside the run above |
+| Margin | 3 | | |
+| Total | 60 | 9 min 2 s | 19 min 58 s |
