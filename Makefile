@@ -37,9 +37,9 @@ UX_COUNTERPARTS := $(foreach name,$(NAMES),$(shell awk -F'\t' '$$1 == "$(name)" 
 TIE_CELLS := "TIEHI_CELL_AND_PORT=sky130_fd_sc_hd__conb_1 HI" "TIELO_CELL_AND_PORT=sky130_fd_sc_hd__conb_1 LO"
 BLOCK_SOURCES := block/rtl/clkctrl.v block/bind_ux.v $(wildcard block/flow/*)
 
-.PHONY: all cells extracted char hd_char libs verilog datasheets block skew test unit signoff clean
+.PHONY: all cells extracted char hd_char libs verilog datasheets block block_view swapped_view skew test unit signoff clean
 
-all: cells char libs verilog block skew
+all: cells char libs verilog block skew block_view
 
 cells: $(GDS)
 
@@ -59,7 +59,7 @@ $(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))
 
 # The characteriser simulates exactly the netlists that signoff extracts
 extracted: build/extracted/stamp
-build/extracted/stamp: $(GDS) $(wildcard cells/*/*.cdl) signoff/uxen.toml
+build/extracted/stamp: $(GDS) $(wildcard cells/*/*.cdl) signoff/uxen.toml signoff/library.toml
 	signoff extract signoff/uxen.toml $(CHAR_CELLS)
 	touch $@
 
@@ -112,6 +112,31 @@ build/block/ux/binding.txt: $(BLOCK_UX)/6_final.odb block/check_binding.tcl cell
 	tclsh block/check_binding.tcl $(BLOCK_UX)/6_final.v block/rtl/clkctrl.v block/bind_ux.v \
 		cells/counterparts.tsv cells > $@ || { cat $@; exit 1; }
 	@cat $@
+
+# The routed block as a cell of its own for the pulse bench: its GDS with the
+# top renamed and the I/O pins drawn, and its schematic from write_cdl
+BLOCK_VIEW := build/block/ux/ux_clkctrl
+HD_CDL := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
+define BLOCK_VIEW_RECIPE
+	$(PYTHON_EXE) block/view.py $(1)/6_final.gds $(BLOCK_VIEW).gds clkctrl ux_clkctrl
+	VIEW_ODB=$(1)/6_final.odb VIEW_CDL=$(BLOCK_VIEW).cdl.written VIEW_MASTERS="$(HD_CDL) $(wildcard cells/*/ux_*.cdl)" \
+		openroad -no_init -exit block/view.tcl > $(BLOCK_VIEW).cdl.log 2>&1 || { tail -20 $(BLOCK_VIEW).cdl.log; exit 1; }
+	@grep -q "^view done" $(BLOCK_VIEW).cdl.log || { tail -20 $(BLOCK_VIEW).cdl.log; exit 1; }
+	sed 's/^\.SUBCKT clkctrl /.SUBCKT ux_clkctrl /; s/^\.ENDS clkctrl$$/.ENDS ux_clkctrl/' \
+		$(BLOCK_VIEW).cdl.written > $(BLOCK_VIEW).cdl
+endef
+block_view: $(BLOCK_VIEW).gds
+$(BLOCK_VIEW).gds: $(BLOCK_UX)/6_final.odb block/view.py block/view.tcl $(wildcard cells/*/*.cdl)
+	$(call BLOCK_VIEW_RECIPE,$(BLOCK_UX))
+
+# The switch fault's build: the routed block's four ux_dfrtn_1 made
+# ux_dfrtp_1 in place, and the block's views written again, without the flow
+BLOCK_SWAPPED := build/block/ux/swapped
+BLOCK_OBJECTS := build/block/ux/objects/sky130hd/clkctrl_ux/base
+PLATFORM_GDS := $(FLOW_HOME)/platforms/sky130hd/gds/sky130_fd_sc_hd.gds
+swapped_view:
+	sh block/swap/run.sh $(BLOCK_UX) $(BLOCK_OBJECTS) $(BLOCK_SWAPPED) ux_dfrtn_1 ux_dfrtp_1 CLK_N=CLK $(PLATFORM_GDS) $(GDS)
+	$(call BLOCK_VIEW_RECIPE,$(BLOCK_SWAPPED))
 
 # Rise and fall arrival at clk_out at ss; a miss of the budget is listed in
 # signoff/pending, so only a report without its verdict fails here

@@ -193,3 +193,33 @@ t::case swap.missing_database_fails {
     lassign [swap::run [file join $swap::dir missing] $swap::from $swap::to CLK_N=CLK [file join $swap::dir nothing]] status output
     expr {$status != 0}
 }
+
+# ONE FOOTPRINT
+
+# The LEF of each flop with its clock pin's name made neutral
+proc swap::abstract {path clock} {
+    if {![file readable $path]} {
+        error "no LEF $path"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    regsub -all [file rootname [file tail $path]] $text CELL text
+    regsub -all "(PIN|END) $clock\\M" $text {\1 CLOCK} text
+    return $text
+}
+
+t::case swap.flops_share_pins_and_metal {
+    set rising [swap::abstract [file join $t::root cells dfrtp ux_dfrtp_1.lef] CLK]
+    set falling [swap::abstract [file join $t::root cells dfrtn ux_dfrtn_1.lef] CLK_N]
+    expr {$rising eq $falling}
+}
+t::case swap.footprint_difference_found {
+    set rising [swap::abstract [file join $t::root cells dfrtp ux_dfrtp_1.lef] CLK]
+    set falling [swap::abstract [file join $t::root cells dfrtn ux_dfrtn_1.lef] CLK_N]
+    regsub {RECT 0\.085 } $falling {RECT 0.090 } falling
+    expr {$rising ne $falling}
+}
+t::fails swap.lef_missing {no LEF *} {
+    swap::abstract [file join $swap::dir absent.lef] CLK
+}

@@ -105,7 +105,7 @@ proc dfrtp::strap {xc y0 y1} {
 
 # The falling-edge cell is this layout with the first clock inverter landed
 # on the clock line and the second on the inverted clock line, so that the
-# two flops swap masters in a routed block.
+# two flops have the same pins and metal1 and swap masters in a routed block.
 proc dfrtp::draw {name sites clock_pin edge} {
     variable cell
     variable x
@@ -251,13 +251,9 @@ proc dfrtp::draw {name sites clock_pin edge} {
     if {$edge eq "rising"} {
         mcon $clock_b_wall $high_lo $high_hi y
         mcon $clock_wall $low_lo $low_hi
-        set clock_start [expr {$clock_wall - 0.145}]
-        set clock_b_start 0.085
     } else {
         mcon $clock_b_wall $low_lo $low_hi y
         mcon $clock_wall $high_lo $high_hi
-        set clock_start 0.085
-        set clock_b_start [expr {$clock_wall - 0.145}]
     }
 
     # CLOCK LINES
@@ -272,8 +268,14 @@ proc dfrtp::draw {name sites clock_pin edge} {
         strap $xc $low_lo [expr {$high_hi + 0.08}]
         mcon $xc $high_lo $high_hi
     }
-    met1 $clock_start [lindex $clock_line 0] [expr {$x(t) + 0.145}] [lindex $clock_line 1]
-    met1 $clock_b_start [lindex $clock_b_line 0] [expr {$x(kc) + 0.145}] [lindex $clock_b_line 1]
+    # Both lines start at the left wall in both cells, with a landing's
+    # metal1 at both rows over the first inverter's output, so that the two
+    # cells' metal1 is the same and a routed block can swap one for the other.
+    met1 0.085 [lindex $clock_line 0] [expr {$x(t) + 0.145}] [lindex $clock_line 1]
+    met1 0.085 [lindex $clock_b_line 0] [expr {$x(kc) + 0.145}] [lindex $clock_b_line 1]
+    foreach {lo hi} [list $low_lo $low_hi $high_lo $high_hi] {
+        met1 [expr {$clock_b_wall - 0.115}] [expr {$lo - 0.06}] [expr {$clock_b_wall + 0.115}] [expr {$hi + 0.06}]
+    }
 
     # MASTER NODE
     # m runs under fc at the n contact level, then on the track under the

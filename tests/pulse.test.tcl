@@ -1,0 +1,172 @@
+# PULSE MEASUREMENT
+
+source [file join $t::root block pulse measure.tcl]
+source [file join $t::root char measure.tcl]
+
+namespace eval pulse_test {
+    variable vdd 1.8
+    variable dir [t::rundir pulse]
+    variable bench_loaded 0
+    variable bench_error ""
+}
+
+# A waveform from {time_ns level} corners joined by straight lines, in s and V
+proc pulse_test::wave {corners} {
+    variable vdd
+    set times {}
+    set values {}
+    foreach corner $corners {
+        lassign $corner time level
+        lappend times [expr {$time * 1e-9}]
+        lappend values [expr {$level * $vdd}]
+    }
+    return [list $times $values]
+}
+
+# Widths in ns, rounded to the ps, and levels of the pulses after from_ns
+proc pulse_test::widths {corners from_ns} {
+    variable vdd
+    lassign [wave $corners] times values
+    set result {}
+    foreach item [pulse::pulses $times $values $vdd [expr {$from_ns * 1e-9}]] {
+        lassign $item - - level width
+        lappend result [list $level [format %.3f [expr {$width * 1e9}]]]
+    }
+    return $result
+}
+
+# Edges of 0.2 ns: crossings fall 0.1 ns into each edge
+namespace eval pulse_test {
+    variable square {
+        {0 0} {2 0} {2.2 1} {7 1} {7.2 0} {11 0} {11.2 1} {16 1} {16.2 0} {20 0} {20.2 1} {25 1}
+    }
+}
+
+t::case pulse.square_widths {
+    expr {[pulse_test::widths $pulse_test::square 0] eq {{1 5.000} {0 4.000} {1 5.000} {0 4.000}}}
+}
+t::case pulse.shortest_high_first {
+    lassign [pulse_test::wave {{0 0} {1 0} {1.2 1} {1.8 1} {2 0} {6.8 0} {7 1} {11.8 1} {12 0} {16.8 0} {17 1} {20 1}}] times values
+    lassign [pulse::shortest [pulse::pulses $times $values 1.8 0]] width at level
+    expr {[format %.3f [expr {$width * 1e9}]] eq "0.800" && $level == 1 && [format %.1f [expr {$at * 1e9}]] eq "1.1"}
+}
+t::case pulse.shortest_high_last {
+    lassign [pulse_test::wave {{0 0} {1 0} {1.2 1} {6 1} {6.2 0} {11 0} {11.2 1} {11.9 1} {12.1 0} {18 0}}] times values
+    lassign [pulse::shortest [pulse::pulses $times $values 1.8 0]] width at level
+    expr {[format %.3f [expr {$width * 1e9}]] eq "0.900" && $level == 1 && [format %.1f [expr {$at * 1e9}]] eq "11.1"}
+}
+t::case pulse.equal_widths_keep_first {
+    lassign [pulse::shortest {{1e-9 2e-9 1 1e-9} {2e-9 3e-9 0 1e-9}}] width at level
+    expr {$at == 1e-9 && $level == 1}
+}
+
+# RUNTS
+
+# Sampled edges take several points to cross the band after 50%, and a
+# sample exactly at 50% is a crossing
+t::case pulse.sampled_edges_no_runt {
+    set corners {{0 0} {2 0} {2.05 0.3} {2.1 0.5} {2.15 0.8} {2.2 1} {7 1} {7.05 0.7} {7.1 0.5} {7.15 0.2} {7.2 0} {12 0} {12.05 0.3} {12.1 0.5} {12.15 0.8} {12.2 1} {13 1}}
+    expr {[pulse_test::widths $corners 0] eq {{1 5.000} {0 5.000}}}
+}
+
+t::case pulse.runt_high_is_zero {
+    set corners {{0 0} {2 0} {2.2 1} {7 1} {7.2 0} {9 0} {9.2 0.3} {9.4 0} {12 0} {12.2 1} {17 1}}
+    expr {[pulse_test::widths $corners 0] eq {{1 5.000} {1 0.000} {0 5.000}}}
+}
+t::case pulse.runt_low_is_zero {
+    set corners {{0 0} {2 0} {2.2 1} {4 1} {4.2 0.6} {4.4 1} {7 1} {7.2 0} {12 0} {12.2 1} {13 1}}
+    expr {[pulse_test::widths $corners 0] eq {{0 0.000} {1 5.000} {0 5.000}}}
+}
+t::case pulse.wiggle_inside_runt_band {
+    set corners {{0 0} {2 0} {2.2 1} {7 1} {7.2 0} {9 0} {9.2 0.09} {9.4 0} {12 0} {12.2 1} {17 1}}
+    expr {[pulse_test::widths $corners 0] eq {{1 5.000} {0 5.000}}}
+}
+t::case pulse.runt_just_past_band {
+    set corners {{0 0} {2 0} {2.2 1} {7 1} {7.2 0} {9 0} {9.2 0.11} {9.4 0} {12 0} {12.2 1} {17 1}}
+    expr {[lindex [pulse_test::widths $corners 0] 1] eq {1 0.000}}
+}
+t::case pulse.runt_near_half_still_zero {
+    set corners {{0 0} {2 0} {2.2 1} {7 1} {7.2 0} {9 0} {9.2 0.49} {9.4 0} {12 0} {12.2 1} {17 1}}
+    expr {[lindex [pulse_test::widths $corners 0] 1] eq {1 0.000}}
+}
+
+# WINDOW
+
+t::case pulse.cut_pulse_before_window {
+    expr {[pulse_test::widths $pulse_test::square 3] eq {{0 4.000} {1 5.000} {0 4.000}}}
+}
+t::case pulse.window_on_a_crossing {
+    expr {[pulse_test::widths $pulse_test::square 2.1] eq {{1 5.000} {0 4.000} {1 5.000} {0 4.000}}}
+}
+t::case pulse.window_just_past_a_crossing {
+    expr {[pulse_test::widths $pulse_test::square 2.101] eq {{0 4.000} {1 5.000} {0 4.000}}}
+}
+t::case pulse.runt_before_window_ignored {
+    set corners {{0 0} {1 0} {1.2 0.3} {1.4 0} {2 0} {2.2 1} {7 1} {7.2 0} {12 0} {12.2 1} {13 1}}
+    expr {[pulse_test::widths $corners 1.5] eq {{1 5.000} {0 5.000}}}
+}
+t::case pulse.open_end_not_a_pulse {
+    expr {[llength [pulse_test::widths {{0 0} {2 0} {2.2 1} {40 1}} 0]] == 0}
+}
+
+# BAD INPUT
+
+t::fails pulse.no_pulse {no pulse to measure} {
+    pulse::shortest {}
+}
+t::fails pulse.letter_value {garbled waveform point *} {
+    pulse::pulses {0 1e-9 2e-9} {0 0.9x 1.8} 1.8 0
+}
+t::fails pulse.nan_value {garbled waveform point *} {
+    pulse::pulses {0 1e-9 2e-9} {0 nan 1.8} 1.8 0
+}
+t::fails pulse.time_backwards {garbled waveform: time * does not follow *} {
+    pulse::pulses {0 2e-9 1e-9} {0 1.8 0} 1.8 0
+}
+t::fails pulse.short_values {garbled waveform: 3 times and 2 values} {
+    pulse::pulses {0 1e-9 2e-9} {0 1.8} 1.8 0
+}
+t::fails pulse.missing_waveform {*} {
+    measure::read_table [file join $pulse_test::dir absent.txt]
+}
+
+# BENCH SCHEDULE
+
+set pulse_test::bench_loaded [expr {![catch {source [file join $t::root block pulse bench.tcl]} pulse_test::bench_error]}]
+
+proc pulse_test::schedule {} {
+    variable bench_loaded
+    if {!$bench_loaded} {
+        error "block/pulse/bench.tcl did not load: $pulse_test::bench_error"
+    }
+    return [bench::schedule]
+}
+
+t::case pulse.schedule_sixteen_phases {
+    lassign [pulse_test::schedule] sel
+    set period [expr {2 * $::bench::half_b}]
+    set phases {}
+    set levels {}
+    foreach point [lrange $sel 1 16] {
+        lassign $point time level
+        set offset [expr {fmod($time - $::bench::first_b, $period)}]
+        lappend phases [expr {round($offset / $period * 16) % 16}]
+        lappend levels $level
+    }
+    expr {$phases eq {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} && $levels eq {1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}}
+}
+t::case pulse.schedule_flip_backs {
+    lassign [pulse_test::schedule] sel
+    set backs {}
+    foreach {up down} [lrange $sel 17 24] {
+        lappend backs [format %.1f [expr {[lindex $down 0] - [lindex $up 0]}]]
+    }
+    expr {$backs eq {10.0 20.0 30.0 45.0}}
+}
+t::case pulse.schedule_reset_in_mid_switch {
+    lassign [pulse_test::schedule] sel reset stop
+    set toggle [lindex $sel end 0]
+    lassign [lindex $reset 2] fall level
+    expr {[lindex $sel end 1] == 1 && $level == 0 && $fall - $toggle == $::bench::reset_after
+        && $stop > [lindex $reset 3 0]}
+}

@@ -29,7 +29,7 @@ Dropping the third stage's pfet MP3B (the dly4_short_stack fault) shortens cell_
 
 ux_dfrtp_1 is a master-slave flop of 28 devices: a clocked-inverter input and a clocked NAND holding stage in the master, a pass gate, a NAND with RESET_B and a clocked-inverter holding stage in the slave, and an output inverter. The clock, inverted clock and reset run on metal1 lines across the cell, and RESET_B's LEF pin includes its metal1 line. It is 20 sites, and the aim of 19 is not met.
 
-ux_dfrtn_1 is the same layout from cells/dfrtp/dfrtp_core.tcl with the clock inverters' outputs landed on the other metal1 line each, so the master is open while CLK_N is high and Q takes D at its falling edge. The two flops have one footprint and the same pin places, CLK_N standing where CLK stands. block/swap/run.sh replaces the switch's four ux_dfrtn_1 by ux_dfrtp_1 in the routed database, moving CLK_N's net onto CLK, and streams a new GDS from its DEF in about 5 s (tests/swap.test.tcl). That swap is how the switch fault will plant its rising-edge enables.
+ux_dfrtn_1 is the same layout from cells/dfrtp/dfrtp_core.tcl with the clock inverters' outputs landed on the other metal1 line each, so the master is open while CLK_N is high and Q takes D at its falling edge. The two flops have one footprint, the same pin places, CLK_N standing where CLK stands, and the same metal1, because both clock lines run to the left wall in both cells. block/swap/run.sh replaces the switch's four ux_dfrtn_1 by ux_dfrtp_1 in the routed database, moving CLK_N's net onto CLK, and streams a new GDS from its DEF in about 5 s (tests/swap.test.tcl). That swap is how the switch fault will plant its rising-edge enables.
 
 The other three cells of the plan (ux_clkinv_2, ux_clkbuf_4 and ux_conb_1) are not drawn yet. Each has a row in signoff/pending.
 
@@ -73,6 +73,8 @@ make test
 `make` also runs the block through the flow scripts in $FLOW_HOME (build/block/ux), checks that every bound instance kept its cell (build/block/ux/binding.txt) and writes the OpenSTA skew report at ss (build/block/ux/skew.txt). signoff's routed check runs DRC and LVS on the routed GDS.
 
 `make datasheets` characterises the hd counterparts and the kit's two flops on the same bench, and then writes doc/datasheets/CELL.md with a layout picture and doc/hd_reference.md. The pages are committed and are not rebuilt in CI, so the hd cells are not characterised there.
+
+`make block_view` writes build/block/ux/ux_clkctrl.gds and .cdl, the routed block as a cell of its own for the pulse bench. signoff/uxen_block.toml lists that cell with the pulse bench and the switch fault, and signoff/uxen.toml and it share signoff/library.toml. The bench takes about half an hour a corner, so these run outside CI (doc/block.md).
 
 `make test` runs the unit tests (`tclsh tests/run.tcl`, which closes with a line of the form "N passed, N failed") and then `signoff run signoff/uxen.toml`, one after the other, and prints the time of each. A single test file can be run by name, for example `tclsh tests/run.tcl bands`.
 

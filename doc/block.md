@@ -46,7 +46,20 @@ Each side passes its request through two flops on the falling edge of its own cl
 
 ## Pulse bench
 
-Besides the plan's 16 phase offsets, four flip-backs and one reset in mid-switch, the bench must sweep sel across the clk_a edge that captures A's first request against clk_b falls just after it, sweep clk_a's falling edge across the handover clk_b edge of a flip-back, and assert rst_n while each selected clock is high. In the study only these sweeps found the first two cases every time, and only a reset during a high phase showed the third.
+block/pulse/bench.tcl is signoff's command bench pulse on ux_clkctrl, the routed block as a cell of its own. `make block_view` writes that cell from the routed block: its GDS with the top cell renamed and each I/O pin's stub drawn on its metal (the flow streams a pin on the pin purpose only), and its schematic from OpenROAD's write_cdl with the cells' CDL. The bench runs at both corners on signoff's Magic extraction of the cell, with clk_a at 10 ns, clk_b at 13.7 ns and div at 1.
+
+| Time | Stimulus |
+|---|---|
+| 0 to 150 ns | rst_n low, sel low |
+| From 305.4 ns | 16 toggles of sel, alternating, one in each 109.6 ns slot (eight clk_b periods), each a sixteenth of clk_b later in its slot |
+| Then | Four toggles to B, flipped back 10, 20, 30 and 45 ns later, 137 ns apart |
+| Then | A toggle to B with rst_n low 30 ns later for 150 ns, and 150 ns to settle |
+
+block/pulse/measure.tcl takes every high and low pulse of clk_out between 50% crossings after the first crossing past the reset's release. An excursion that leaves a rail by 10% of the swing and returns without reaching 50% counts as a pulse of zero width. The bench prints min_ratio, the shortest pulse over 5 ns, and its own cost in seconds per simulated ns. tests/pulse.test.tcl checks the measurement on drawn waveforms whose widths are known, and the schedule.
+
+The bench simulates 2,937 ns of about a thousand transistors with their wiring capacitance, and took 0.64 s per simulated ns at tt and 0.54 at ss, 31 and 27 min. The switch fault simulates it again after a clean run, so the bench and its fault would take CI past its 60 minutes on 8 cores. They therefore run from signoff/uxen_block.toml, outside CI (`signoff sim signoff/uxen_block.toml pulse` and `signoff run signoff/uxen_block.toml --only faults`), and switch_min_pulse stays open in signoff/pending with the figures of the last run.
+
+The study's sweeps (sel across the clk_a edge that captures A's first request, clk_a's fall across the handover clk_b edge of a flip-back, and rst_n while each selected clock is high) run only in the RTL bench on zero-delay models. In the study only these sweeps found the first two cases every time, and only a reset during a high phase showed the third, so the extracted bench's coverage of them is listed in signoff/pending.
 
 ## Flow
 
@@ -55,7 +68,7 @@ Besides the plan's 16 phase offsets, four flip-backs and one reset in mid-switch
 - block/flow/keep_bound.tcl connects the supplies of every bound instance and sets dont_touch on it before floorplan and before global placement, because global_connect skips a dont_touch instance and the floorplan's timing repair could otherwise resize a bound cell.
 - CTS must rewire the clock pins of bound flops and clock gates, which a dont_touch instance refuses, so block/flow/release_bound.tcl releases them for CTS alone and keep_bound.tcl keeps them again after it. The bound clock inverter stays kept, because repair_clock_inverters would replace it by one clone per register, and CTS builds trees only on clk_b and side A's clock, not on clk_a, which feeds that inverter. CTS timing repair is skipped.
 - block/flow/clkctrl.sdc declares the two source clocks asynchronous, takes sel, rst_n and div as asynchronous inputs, and removes two kinds of path that the switch makes safe by construction: the clear's release of the stages, which have D = Q = 0 then, and the D input of each side's first stage, which is a synchroniser of the other side's state.
-- block/swap/run.sh makes every instance of one master again in place as another, moving each net to the pin of the same name or the one given (CLK_N=CLK for the switch's flops), writes the database and DEF, and streams the GDS with the flow's def2stream.py. OpenROAD's swapMaster refuses masters whose pins differ in name, so the instances are made again.
+- ux_dfrtp_1 and ux_dfrtn_1 have the same pins and metal1 (tests/swap.test.tcl compares their LEF), so the router's wires fit either. block/swap/run.sh makes every instance of one master again in place as another, moving each net to the pin of the same name or the one given (CLK_N=CLK for the switch's flops), writes the database and DEF, and streams the GDS with the flow's def2stream.py. OpenROAD's swapMaster refuses masters whose pins differ in name, so the instances are made again.
 - After routing, block/check_binding.tcl reads the routed netlist and requires every b_* instance with the cell that bind_ux.v gives it, and no hd counterpart of a drawn ux cell anywhere. signoff's routed check then runs DRC and LVS on the routed GDS.
 
 ## Skew at ss
