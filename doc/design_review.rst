@@ -54,12 +54,12 @@ Findings
      - sel flips to B and back before the switch completes. Side A requests again while B's first stage still holds a request, both enables are high together, and clk_out has a 1.8 ns low pulse (0.36 of the half-period).
      - high
      - Each side's request also needs both stages of the other side low. It becomes a four-input term of sel, the two other stages and rst_n, built from ux_and4_2 and ux_nand4_1. The pulse bench adds toggle-back cases and a reset in mid-switch.
-     - block/rtl/clkctrl.v builds each request with ux_and4_2 from the held select, the other side's delayed first stage, the other side's enable and run. The RTL bench (block/tb, tests/block_rtl.test.tcl) flips sel back before a switch completes at ratios 1 and 4 and passes with both bindings, on zero-delay models. The pulse bench on the extracted block is not built yet, and the spec row switch_min_pulse is open in signoff.
+     - block/rtl/clkctrl.v builds each request with ux_and4_2 from the held select, the other side's delayed first stage, the other side's enable and run. The RTL bench (block/tb, tests/block_rtl.test.tcl) flips sel back before a switch completes at ratios 1 and 4 and passes with both bindings, on zero-delay models. The pulse bench on the extracted block flips sel back four times, 10 to 45 ns after the toggle, and gave min_ratio 0.973 at tt and 0.964 at ss on the block of 753de35. It runs outside CI from signoff/uxen_block.toml, so switch_min_pulse stays open in signoff/pending.
    * - R8
      - At ss the hd clock path through mux2_1, and2_1, or2_1 and clkbuf_4 rises in 1.07 ns and falls in 1.90 ns. Every low pulse at divide-by-1 is then 4.17 ns, a ratio of 0.83 against the 0.9 required. NAND-NAND gating gives 0.957.
      - high
      - A rise-fall skew budget of 0.25 ns at ss on the clock path, a NAND-NAND combine bound by name, clock cells sized for balanced edges, and an OpenSTA skew report before the pulse bench.
-     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1, ux_dly4_1, ux_dfrtp_1 and ux_dfrtn_1 bound, clk_a's path differs by 0.020 ns and clk_b's by 0.028 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise and fall delay at the middle point at both corners. The pulse bench is not built yet.
+     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1, ux_dly4_1, ux_dfrtp_1 and ux_dfrtn_1 bound, clk_a's path differs by 0.007 ns and clk_b's by 0.005 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise and fall delay at the middle point at both corners. The pulse bench, outside CI, found every half of clk_a between 4.82 and 5.16 ns at both corners.
    * - R9
      - Global placement runs remove_buffers, which deleted the delay cell and the clk_out buffer of a probe block. The routed check would then fail on ux_dly4_1.
      - high
@@ -79,7 +79,7 @@ Findings
      - signoff runs faults last with the cores shared. A switch fault that rebuilds the block (about 4 min) and simulates about 1.9 us per corner on one core costs about 20 min and pushes CI to about 68 min.
      - high
      - ux_dfrtn_1 is drawn with the footprint and pin places of ux_dfrtp_1, and the fault's build swaps masters in the routed database. The pulse bench toggles as soon as the switch settles, and its cost is measured and kept in the CI budget.
-     - .ci/run prints the time of each step. cells/dfrtp/dfrtp_core.tcl draws ux_dfrtp_1 and ux_dfrtn_1 with one footprint and the same pin rectangles, and signoff's drawn and models checks pass on both. The switch's four stages are bound to ux_dfrtn_1. tests/swap.test.tcl runs block/swap/run.sh on the routed block: all four become ux_dfrtp_1 in place with CLK on the net that CLK_N had, and the new GDS holds them, in about 5 s. The switch fault and the pulse bench are not built yet.
+     - .ci/run prints the time of each step. cells/dfrtp/dfrtp_core.tcl draws ux_dfrtp_1 and ux_dfrtn_1 with one footprint and the same pin rectangles, and signoff's drawn and models checks pass on both. The switch's four stages are bound to ux_dfrtn_1. tests/swap.test.tcl runs block/swap/run.sh on the routed block: all four become ux_dfrtp_1 in place with CLK on the net that CLK_N had, and every instance of the streamed GDS stands where the routed one has it, in about 5 s. The two flops' LEF are the same apart from the clock pin's name, so no routed wire can meet the other flop's metal1. The first streamed swap shorted VDD to VSS, because KLayout found the flow's LEF files relative to the DEF's folder and placed every flipped cell one row off; block/swap/run.sh now names them absolutely, and the test compares every instance's place with the routed GDS. The switch fault and the pulse bench are entered in signoff/uxen_block.toml and run outside CI, because the bench takes about half an hour a corner.
    * - R13
      - Loading the models through the ``.lib`` section takes 5 to 7 s per ngspice run, and 2,736 sequential bisection runs at 6 s take 34 min on 8 cores.
      - high
@@ -99,7 +99,7 @@ Findings
 Second review
 -------------
 
-A second review of the plan raised three cases against the switch by reading it. We ran each one on a behavioural model of the planned switch and of a corrected one (block/study, ``sh block/study/run.sh``, ratio 1, gate 0.2 ns, clock-to-Q 0.4 ns, delay cell 1.0 ns). All three held for the plan. The block RTL now follows the corrected scheme (doc/block.md), and its RTL bench runs each case and both window sweeps, on zero-delay models. The pulse bench on the extracted block, which will show the cases with real delays, is not built yet.
+A second review of the plan raised three cases against the switch by reading it. We ran each one on a behavioural model of the planned switch and of a corrected one (block/study, ``sh block/study/run.sh``, ratio 1, gate 0.2 ns, clock-to-Q 0.4 ns, delay cell 1.0 ns). All three held for the plan. The block RTL now follows the corrected scheme (doc/block.md), and its RTL bench runs each case and both window sweeps, on zero-delay models. The pulse bench on the extracted block runs the plan's phases, flip-backs and mid-switch reset outside CI, but not these sweeps.
 
 .. list-table::
    :header-rows: 1
@@ -112,15 +112,15 @@ A second review of the plan raised three cases against the switch by reading it.
    * - 1
      - sel rises just after clk_a captures A's first request, and clk_b falls while B's request is still open. Both first stages capture, both enables are high for 5.8 ns, and clk_out has a 1.05 ns low pulse.
      - sel is synchronised into the clk_a domain and held until the enable of the held value is seen.
-     - The study's case 1 entry and its window sweep of 288 runs, which pass on the corrected model, and the same cases in the block's RTL bench. The pulse bench on the extracted block is not built yet.
+     - The study's case 1 entry and its window sweep of 288 runs, which pass on the corrected model, and the same cases in the block's RTL bench. The pulse bench on the extracted block does not run this sweep.
    * - 2
      - sel flips back and clk_a falls just after the clk_b edge that hands over to B. B's first stage releases A's request before B's enable blocks it, both enables are high for 2.9 ns, and clk_out has a 2.1 ns low pulse.
      - ux_dly4_1 delays the first stage's feedback instead of the enable's, and the held select stays.
-     - The study's case 2 entry and its window sweep of 41 runs, which pass on the corrected model, and the same cases in the block's RTL bench. The pulse bench on the extracted block is not built yet.
+     - The study's case 2 entry and its window sweep of 41 runs, which pass on the corrected model, and the same cases in the block's RTL bench. The pulse bench on the extracted block does not run this sweep.
    * - 3
      - rst_n falls 1 ns after the selected clock rises and clears the enable while the clock is high, giving a 1.4 ns pulse, and the counter is cleared while its enable is high.
      - rst_n only removes the requests, and the counter clear and the div load follow once all four stages are low.
-     - The study's reset entries and its reset sweep of 64 runs, which pass on the corrected model, and the block's RTL bench, which resets while each selected clock is high at every ratio. The pulse bench on the extracted block is not built yet.
+     - The study's reset entries and its reset sweep of 64 runs, which pass on the corrected model, and the block's RTL bench, which resets while each selected clock is high at every ratio. The pulse bench on the extracted block does not run this sweep.
 
 Review of the first cells
 -------------------------

@@ -12,7 +12,8 @@ namespace eval swap {
 }
 
 proc swap::gds_files {} {
-    set files [list [file join $::env(FLOW_HOME) platforms sky130hd gds sky130_fd_sc_hd.gds]]
+    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    set files [list [file join $flow platforms sky130hd gds sky130_fd_sc_hd.gds]]
     return [concat $files [lsort [glob -nocomplain [file join $t::root build gds ux_*.gds]]]]
 }
 
@@ -125,26 +126,35 @@ t::case swap.stages_take_the_rising_flop {
     }
     expr 1
 }
+# Every instance of the routed GDS, the four stages taken as the new master,
+# must stand in the streamed one with the same transformation
 t::case swap.gds_streamed {
     set out [swap::outcome]
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set script {
 import sys
+import collections
 import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-counts = {}
-for inst in top.each_inst():
-    name = inst.cell.name
-    counts[name] = counts.get(name, 0) + 1
-print(counts.get(sys.argv[2], 0), counts.get(sys.argv[3], 0))
+
+def placements(path, rename):
+    layout = db.Layout()
+    layout.read(path)
+    found = collections.Counter()
+    for inst in layout.top_cell().each_inst():
+        name = rename.get(inst.cell.name, inst.cell.name)
+        found[(name, str(inst.dcplx_trans))] += 1
+    return found
+
+before = placements(sys.argv[1], {sys.argv[3]: sys.argv[4]})
+after = placements(sys.argv[2], {})
+print(sum((before - after).values()), sum((after - before).values()))
 }
-    set counts [exec $python - [file join $out 6_final.gds] $swap::from $swap::to << $script]
-    set before [exec $python - [file join $swap::results 6_final.gds] $swap::from $swap::to << $script]
-    lassign $counts new_from new_to
-    lassign $before old_from old_to
-    expr {$old_from == 4 && $new_from == 0 && $new_to == $old_to + 4}
+    set result [exec $python - [file join $swap::results 6_final.gds] [file join $out 6_final.gds] $swap::from $swap::to << $script]
+    lassign $result missing extra
+    if {$missing != 0 || $extra != 0} {
+        error "$missing instances of the routed GDS are not in the streamed one, and $extra are new there"
+    }
+    expr 1
 }
 
 # FAULTS OF THE SWAP AND ITS CHECK

@@ -15,8 +15,14 @@ openroad -no_init -exit "$here/masters.tcl" > "$out/swap.log" 2>&1 \
     || { tail -20 "$out/swap.log" >&2; exit 1; }
 grep -q "^swap done" "$out/swap.log" || { tail -20 "$out/swap.log" >&2; exit 1; }
 
+# The flow's tech file names the LEF files relative to its results folder,
+# where KLayout looks for them beside the DEF, so they are made absolute.
+where=$(cd "$results" && pwd)
+sed "s#<lef-files>\([^/<][^<]*\)</lef-files>#<lef-files>$where/\1</lef-files>#g" \
+    "$objects/klayout.lyt" > "$out/klayout.lyt"
+
 klayout -zz -rd design_name=clkctrl -rd in_def="$out/6_final.def" -rd in_files="$*" \
-    -rd seal_file="" -rd out_file="$out/6_final.gds" -rd tech_file="$objects/klayout.lyt" \
+    -rd seal_file="" -rd out_file="$out/6_final.gds" -rd tech_file="$out/klayout.lyt" \
     -rd layer_map="" -r "${FLOW_HOME:-/opt/orfs/flow}/util/def2stream.py" > "$out/stream.log" 2>&1 \
     || { tail -20 "$out/stream.log" >&2; exit 1; }
 [ -s "$out/6_final.gds" ] || { echo "no GDS streamed to $out" >&2; exit 1; }

@@ -40,7 +40,7 @@ The quiet term counts an unknown stage as quiet, so in RTL simulation the first 
 Each side passes its request through two flops on the falling edge of its own clock and gates its clock with the second stage, its enable. The gated clocks are combined NAND-NAND. The switch must also keep these rules.
 
 - sel is synchronised into the clk_a domain and held. The held select moves towards B only while A's enable is high, and back towards A only once B's enable, synchronised onto clk_a, is high. Synchronising sel without the hold still lets both first stages capture at once (a 1.3 ns pulse with overlap in the study).
-- Each request is the held select pointing at its side, the other side's delayed first stage low, the other side's enable low and the run flag high, a four-input term. ux_dly4_1 delays the first stage's feedback, so that the other side's enable blocks a request before its first stage releases it. In the routed block ux_dly4_1 gives that feedback 0.44 to 0.45 ns at tt and 0.75 to 0.77 ns at ss (OpenSTA's report_dcalc on the routed netlist with its SPEF and our Liberty). The study held the switch for feedback delays from 0.2 to 6 ns.
+- Each request is the held select pointing at its side, the other side's delayed first stage low, the other side's enable low and the run flag high, a four-input term. ux_dly4_1 delays the first stage's feedback, so that the other side's enable blocks a request before its first stage releases it. In the routed block ux_dly4_1 gives that feedback 0.45 to 0.46 ns at tt and 0.77 to 0.79 ns at ss (OpenSTA's report_dcalc on the routed netlist with its SPEF and our Liberty). The study held the switch for feedback delays from 0.2 to 6 ns.
 - rst_n only removes the requests. Each enable then drops on its own falling edge, and the counter clear and the div load come once all four stages have been seen low on two clk_a edges. Both clocks must run while rst_n is low.
 - The counter must reach a known state in RTL simulation without waiting for that clear.
 
@@ -57,7 +57,14 @@ block/pulse/bench.tcl is signoff's command bench pulse on ux_clkctrl, the routed
 
 block/pulse/measure.tcl takes every high and low pulse of clk_out between 50% crossings after the first crossing past the reset's release. An excursion that leaves a rail by 10% of the swing and returns without reaching 50% counts as a pulse of zero width. The bench prints min_ratio, the shortest pulse over 5 ns, and its own cost in seconds per simulated ns. tests/pulse.test.tcl checks the measurement on drawn waveforms whose widths are known, and the schedule.
 
-The bench simulates 2,937 ns of about a thousand transistors with their wiring capacitance, and took 0.64 s per simulated ns at tt and 0.54 at ss, 31 and 27 min. The switch fault simulates it again after a clean run, so the bench and its fault would take CI past its 60 minutes on 8 cores. They therefore run from signoff/uxen_block.toml, outside CI (`signoff sim signoff/uxen_block.toml pulse` and `signoff run signoff/uxen_block.toml --only faults`), and switch_min_pulse stays open in signoff/pending with the figures of the last run.
+The bench simulates 2,937 ns of about a thousand transistors with their wiring capacitance. The switch fault simulates it again after a clean run, so the bench and its fault would take CI past its 60 minutes on 8 cores. They therefore run from signoff/uxen_block.toml, outside CI (`signoff sim signoff/uxen_block.toml pulse` and `signoff run signoff/uxen_block.toml --only faults`), and switch_min_pulse stays open in signoff/pending. The figures below come from `signoff sim signoff/uxen_block.toml pulse` on the block of commit 753de35.
+
+| Corner | Pulses | Shortest (ns) | At (ns) | min_ratio | Cost (s per simulated ns) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 370 | 4.865 | 1868.5 | 0.973 | 0.56 |
+| ss_100C_1v60 | 368 | 4.819 | 1454.0 | 0.964 | 0.47 |
+
+Both corners meet the 0.9 of switch_min_pulse, through every toggle, flip-back and the reset in mid-switch, with no runt. Every pulse under 6 ns is a half of clk_a, from 4.865 to 5.150 ns at tt and from 4.819 to 5.161 ns at ss.
 
 The study's sweeps (sel across the clk_a edge that captures A's first request, clk_a's fall across the handover clk_b edge of a flip-back, and rst_n while each selected clock is high) run only in the RTL bench on zero-delay models. In the study only these sweeps found the first two cases every time, and only a reset during a high phase showed the third, so the extracted bench's coverage of them is listed in signoff/pending.
 
@@ -77,8 +84,8 @@ The study's sweeps (sel across the clk_a edge that captures A's first request, c
 
 | Source | Rise (ns) | Fall (ns) | Difference (ns) |
 |---|---|---|---|
-| clk_a | 1.206 | 1.226 | -0.020 |
-| clk_b | 0.936 | 0.963 | -0.028 |
+| clk_a | 1.215 | 1.222 | -0.007 |
+| clk_b | 0.959 | 0.964 | -0.005 |
 
 Both paths meet the budget. Before ux_clkmux2_1 was bound, the hd mux2_1 in the clk_a path rose in 0.26 ns and fell in 0.69 ns, and the clk_a path differed by 0.467 ns.
 
