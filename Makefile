@@ -134,8 +134,10 @@ $(BLOCK_VIEW).gds: $(BLOCK_UX)/6_final.odb block/view.py block/view.tcl $(wildca
 BLOCK_SWAPPED := build/block/ux/swapped
 BLOCK_OBJECTS := build/block/ux/objects/sky130hd/clkctrl_ux/base
 PLATFORM_GDS := $(FLOW_HOME)/platforms/sky130hd/gds/sky130_fd_sc_hd.gds
+PLATFORM_LEF := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef
 swapped_view:
-	sh block/swap/run.sh $(BLOCK_UX) $(BLOCK_OBJECTS) $(BLOCK_SWAPPED) ux_dfrtn_1 ux_dfrtp_1 CLK_N=CLK $(PLATFORM_GDS) $(GDS)
+	SWAP_LEFS="$(BLOCK_OBJECTS)/klayout_tech.lef $(PLATFORM_LEF) $(COMMITTED_LEF)" \
+		sh block/swap/run.sh $(BLOCK_UX) $(BLOCK_OBJECTS) $(BLOCK_SWAPPED) ux_dfrtn_1 ux_dfrtp_1 CLK_N=CLK $(PLATFORM_GDS) $(GDS)
 	$(call BLOCK_VIEW_RECIPE,$(BLOCK_SWAPPED))
 
 # Rise and fall arrival at clk_out at ss; a miss of the budget is listed in

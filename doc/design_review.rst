@@ -79,7 +79,7 @@ Findings
      - signoff runs faults last with the cores shared. A switch fault that rebuilds the block (about 4 min) and simulates about 1.9 us per corner on one core costs about 20 min and pushes CI to about 68 min.
      - high
      - ux_dfrtn_1 is drawn with the footprint and pin places of ux_dfrtp_1, and the fault's build swaps masters in the routed database. The pulse bench toggles as soon as the switch settles, and its cost is measured and kept in the CI budget.
-     - .ci/run prints the time of each step. cells/dfrtp/dfrtp_core.tcl draws ux_dfrtp_1 and ux_dfrtn_1 with one footprint and the same pin rectangles, and signoff's drawn and models checks pass on both. The switch's four stages are bound to ux_dfrtn_1. tests/swap.test.tcl runs block/swap/run.sh on the routed block: all four become ux_dfrtp_1 in place with CLK on the net that CLK_N had, and every instance of the streamed GDS stands where the routed one has it, in about 5 s. The two flops' LEF are the same apart from the clock pin's name, so no routed wire can meet the other flop's metal1. The first streamed swap shorted VDD to VSS, because KLayout found the flow's LEF files relative to the DEF's folder and placed every flipped cell one row off; block/swap/run.sh now names them absolutely, and the test compares every instance's place with the routed GDS. The switch fault and the pulse bench are entered in signoff/uxen_block.toml and run outside CI, because the bench takes about half an hour a corner.
+     - .ci/run prints the time of each step. cells/dfrtp/dfrtp_core.tcl draws ux_dfrtp_1 and ux_dfrtn_1 with one footprint and the same pin rectangles, and signoff's drawn and models checks pass on both. The switch's four stages are bound to ux_dfrtn_1. tests/swap.test.tcl runs block/swap/run.sh on the routed block: all four become ux_dfrtp_1 in place with CLK on the net that CLK_N had, and every instance of the streamed GDS stands where the routed one has it, in about 5 s. The two flops' LEF are the same apart from the clock pin's name, so no routed wire can meet the other flop's metal1. The first streamed swap shorted VDD to VSS, because KLayout found the flow's LEF files relative to the DEF's folder and placed every flipped cell one row off; block/swap/run.sh now takes its LEF files from SWAP_LEFS, and the test compares every instance's place with the routed GDS. The switch fault's runs in signoff's copy of the project failed the same way before that change, and it has not been run since. The switch fault and the pulse bench are entered in signoff/uxen_block.toml and run outside CI, because the bench takes about half an hour a corner.
    * - R13
      - Loading the models through the ``.lib`` section takes 5 to 7 s per ngspice run, and 2,736 sequential bisection runs at 6 s take 34 min on 8 cores.
      - high

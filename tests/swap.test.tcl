@@ -17,12 +17,21 @@ proc swap::gds_files {} {
     return [concat $files [lsort [glob -nocomplain [file join $t::root build gds ux_*.gds]]]]
 }
 
+proc swap::lefs {} {
+    variable objects
+    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    return [concat [list [file join $objects klayout_tech.lef] \
+        [file join $flow platforms sky130hd lef sky130_fd_sc_hd_merged.lef]] \
+        [lsort [glob [file join $t::root cells * ux_*.lef]]]]
+}
+
 proc swap::run {out from to pins {results ""}} {
     variable script
     variable objects
     if {$results eq ""} {
         set results $swap::results
     }
+    set ::env(SWAP_LEFS) [lefs]
     set start [clock milliseconds]
     set status [catch {exec sh $script $results $objects $out $from $to $pins {*}[gds_files] 2>@1} output]
     return [list $status $output [expr {([clock milliseconds] - $start) / 1000.0}]]

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Usage: sh block/swap/run.sh RESULTS OBJECTS OUT FROM TO PINS GDS...
+# Usage: SWAP_LEFS="LEF..." sh block/swap/run.sh RESULTS OBJECTS OUT FROM TO PINS GDS...
 # Swaps the masters in RESULTS/6_final.odb into OUT and streams OUT/6_final.gds
 # from its DEF and the cells' GDS, as the flow's last step does.
 set -e
@@ -15,10 +15,16 @@ openroad -no_init -exit "$here/masters.tcl" > "$out/swap.log" 2>&1 \
     || { tail -20 "$out/swap.log" >&2; exit 1; }
 grep -q "^swap done" "$out/swap.log" || { tail -20 "$out/swap.log" >&2; exit 1; }
 
-# The flow's tech file names the LEF files relative to its results folder,
-# where KLayout looks for them beside the DEF, so they are made absolute.
-where=$(cd "$results" && pwd)
-sed "s#<lef-files>\([^/<][^<]*\)</lef-files>#<lef-files>$where/\1</lef-files>#g" \
+# The flow's tech file names its LEF files relative to the results folder,
+# and KLayout looks for them beside the DEF, which is elsewhere here and
+# which a copy of the project moves, so the tech file takes SWAP_LEFS instead.
+[ -n "${SWAP_LEFS:-}" ] || { echo "SWAP_LEFS is not set" >&2; exit 2; }
+lefs=""
+for lef in $SWAP_LEFS; do
+    [ -f "$lef" ] || { echo "no LEF $lef" >&2; exit 1; }
+    lefs="$lefs<lef-files>$(cd "$(dirname "$lef")" && pwd)/$(basename "$lef")</lef-files>"
+done
+sed -e 's#<lef-files>[^<]*</lef-files>##g' -e "s#</lefdef>#$lefs</lefdef>#" \
     "$objects/klayout.lyt" > "$out/klayout.lyt"
 
 klayout -zz -rd design_name=clkctrl -rd in_def="$out/6_final.def" -rd in_files="$*" \

@@ -75,7 +75,7 @@ The study's sweeps (sel across the clk_a edge that captures A's first request, c
 - block/flow/keep_bound.tcl connects the supplies of every bound instance and sets dont_touch on it before floorplan and before global placement, because global_connect skips a dont_touch instance and the floorplan's timing repair could otherwise resize a bound cell.
 - CTS must rewire the clock pins of bound flops and clock gates, which a dont_touch instance refuses, so block/flow/release_bound.tcl releases them for CTS alone and keep_bound.tcl keeps them again after it. The bound clock inverter stays kept, because repair_clock_inverters would replace it by one clone per register, and CTS builds trees only on clk_b and side A's clock, not on clk_a, which feeds that inverter. CTS timing repair is skipped.
 - block/flow/clkctrl.sdc declares the two source clocks asynchronous, takes sel, rst_n and div as asynchronous inputs, and removes two kinds of path that the switch makes safe by construction: the clear's release of the stages, which have D = Q = 0 then, and the D input of each side's first stage, which is a synchroniser of the other side's state.
-- ux_dfrtp_1 and ux_dfrtn_1 have the same pins and metal1 (tests/swap.test.tcl compares their LEF), so the router's wires fit either. block/swap/run.sh makes every instance of one master again in place as another, moving each net to the pin of the same name or the one given (CLK_N=CLK for the switch's flops), writes the database and DEF, and streams the GDS with the flow's def2stream.py. OpenROAD's swapMaster refuses masters whose pins differ in name, so the instances are made again.
+- ux_dfrtp_1 and ux_dfrtn_1 have the same pins and metal1 (tests/swap.test.tcl compares their LEF), so the router's wires fit either. block/swap/run.sh makes every instance of one master again in place as another, moving each net to the pin of the same name or the one given (CLK_N=CLK for the switch's flops), writes the database and DEF, and streams the GDS with the flow's def2stream.py. The flow's KLayout tech file names its LEF files relative to the results folder, so the stream takes them from SWAP_LEFS instead. OpenROAD's swapMaster refuses masters whose pins differ in name, so the instances are made again.
 - After routing, block/check_binding.tcl reads the routed netlist and requires every b_* instance with the cell that bind_ux.v gives it, and no hd counterpart of a drawn ux cell anywhere. signoff's routed check then runs DRC and LVS on the routed GDS.
 
 ## Skew at ss
