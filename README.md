@@ -127,15 +127,15 @@ tests/check_bands.py reads a written GDS with KLayout and compares its nwell, ns
 
 ## CI budget
 
-CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed for fresh clones with an empty HOME and a copy of shared/ beside them: commit b6b0579 on this 8-core machine, 9 min 2 s in all, and commit 5959f2d with its cores limited to two (`taskset -c 0,1 bash .ci/run`, nproc 2), 19 min 58 s in all. The two commits differ only in the stack study, which CI does not run. Both ended in SIGNOFF OPEN with only the pulse bench's row open.
+CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed for fresh clones with an empty HOME and a copy of shared/ beside them: commit 0e1780c on this 8-core machine, 10 min 50 s in all, and commit 3047a76 with its cores limited to two (`taskset -c 0,1 bash .ci/run`, nproc 2), 27 min 44 s in all. The two commits differ only in how block/swap/run.sh finds its LEF files. Both ended in SIGNOFF OPEN with only the pulse bench's row open. Before ux_dfrtn_1 was added, commit 5959f2d had taken 19 min 58 s on two cores, 933 s of it characterisation.
 
 | Step | Budget on 8 cores (min) | Measured on 8 cores | Measured on 2 cores |
 |---|---|---|---|
-| Build and extract the cells | 4 | 5 s for the five drawn cells and the extraction of them, their hd counterparts and the kit's two flops | 11 s |
-| Characterise our cells at two corners | 10 | 312 s for the five drawn cells (43 min of CPU time for the whole CI run). The hd counterparts are characterised only under `make datasheets` | 933 s (36 min of CPU time for the whole run) |
-| Two block runs | 6 | 105 s for the ux block with its binding check and skew report; the hd block is not built yet | 97 s |
-| Unit tests | 2 | 78 s, of which the dly4 fault-size test characterises a patched copy at both corners | 72 s |
-| signoff run without faults, pulse bench included | 20 | 40 s for the whole run with its four faults. The pulse bench is not built yet | 84 s |
-| Faults, after the rest | 15 | 23 s for the four faults, inside the signoff run above | 42 s, inside the run above |
+| Build and extract the cells | 4 | 6 s for the six drawn cells and the extraction of them, their hd counterparts and the kit's two flops | 9 s |
+| Characterise our cells at two corners | 10 | 435 s for the six drawn cells (61 min of CPU time for the whole CI run). The hd counterparts are characterised only under `make datasheets` | 1,367 s (51 min of CPU time for the whole run) |
+| Two block runs | 6 | 73 s for the ux block with its binding check and skew report; the hd block is not built yet | 97 s |
+| Unit tests | 2 | 83 s, of which the dly4 fault-size test characterises a patched copy at both corners | 73 s |
+| signoff run without faults, pulse bench included | 20 | 51 s for the whole run with its four faults. The pulse bench runs outside CI (doc/block.md): 0.56 s per simulated ns at tt and 0.47 at ss on one core each, 27 and 23 min for its 2,937 ns | 117 s |
+| Faults, after the rest | 15 | 32 s for the four faults, inside the signoff run above. The switch fault, outside CI, would run the bench clean and planted at both corners | 60 s, inside the run above |
 | Margin | 3 | | |
-| Total | 60 | 9 min 2 s | 19 min 58 s |
+| Total | 60 | 10 min 50 s | 27 min 44 s |
