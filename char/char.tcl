@@ -173,10 +173,7 @@ proc char::leakage_control {vectors} {
 
 # "i(vdd3) = -1.23e-12" lines of an ngspice print
 proc char::read_prints {log count} {
-    set fh [open $log]
-    set text [read $fh]
-    close $fh
-    return [prints_in $text $log $count]
+    return [prints_in [kit::slurp $log] $log $count]
 }
 
 proc char::prints_in {text log count} {
@@ -197,9 +194,7 @@ proc char::prints_in {text log count} {
 # agree within the tolerance with its current at a tenth of gmin, where
 # gmin no longer outweighs the cell.
 proc char::read_leakage {log count} {
-    set fh [open $log]
-    set text [read $fh]
-    close $fh
+    set text [kit::slurp $log]
     set parts [regexp -all -inline -indices -line {^gmin check at \S+$} $text]
     if {[llength $parts] != 1} {
         error "no single gmin check in $log"

@@ -552,3 +552,18 @@ t::case leakage_deck_checks_lower_gmin {
     expr {$lines eq [list "op" "print i(Vdd0) i(Vdd1)" "echo gmin check at 1e-18" \
         "option gmin=1e-18" "op" "print i(Vdd0) i(Vdd1)"]}
 }
+
+# signoff simulates with the spice options of signoff/library.toml, which
+# must carry the characteriser's gmin
+proc char_test::options_gmin {text} {
+    if {![regexp {(?n)^options = "[^"]*\mgmin=([0-9.eE+-]+)} $text -> value]} {
+        error "no gmin in the spice options"
+    }
+    return $value
+}
+t::case gmin_same_in_signoff {
+    expr {[char_test::options_gmin [kit::slurp [file join $t::root signoff library.toml]]] == $spice::gmin}
+}
+t::fails gmin_missing_from_options {no gmin in the spice options} {
+    char_test::options_gmin {options = "reltol=1e-4"}
+}

@@ -5,6 +5,7 @@
 set -e
 
 [ $# -ge 7 ] || { echo "usage: sh block/swap/run.sh RESULTS OBJECTS OUT FROM TO PINS GDS..." >&2; exit 2; }
+[ -n "${SWAP_LEFS:-}" ] || { echo "SWAP_LEFS is not set" >&2; exit 2; }
 here=$(cd "$(dirname "$0")" && pwd)
 results=$1 objects=$2 out=$3
 export SWAP_ODB=$results/6_final.odb SWAP_OUT=$out SWAP_FROM=$4 SWAP_TO=$5 SWAP_PINS=$6
@@ -18,7 +19,6 @@ grep -q "^swap done" "$out/swap.log" || { tail -20 "$out/swap.log" >&2; exit 1; 
 # The flow's tech file names its LEF files relative to the results folder,
 # and KLayout looks for them beside the DEF, which is elsewhere here and
 # which a copy of the project moves, so the tech file takes SWAP_LEFS instead.
-[ -n "${SWAP_LEFS:-}" ] || { echo "SWAP_LEFS is not set" >&2; exit 2; }
 lefs=""
 for lef in $SWAP_LEFS; do
     [ -f "$lef" ] || { echo "no LEF $lef" >&2; exit 1; }
