@@ -157,12 +157,13 @@ signoff: cells
 	signoff run signoff/uxen.toml
 
 # The unit tests and then signoff, one after the other under -j too, each
-# with its time
+# with its time, and then the pulse bench's cost and each fault's time
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory unit || exit 1; \
 		echo "== unit: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
-		echo "== signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+		echo "== signoff: $$(( $$(date +%s) - start )) s"; \
+		tclsh block/pulse/cost.tcl build/signoff/uxen || status=1; exit $$status
 
 clean:
 	rm -rf build

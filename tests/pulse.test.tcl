@@ -142,12 +142,24 @@ proc pulse_test::schedule {} {
     return [bench::schedule]
 }
 
+# The 16 toggles of the first two segments, in order
+proc pulse_test::toggles {} {
+    set toggles {}
+    foreach segment [lrange [schedule] 0 1] {
+        lappend toggles {*}[lrange [lindex $segment 0] 1 end]
+    }
+    return $toggles
+}
+
+t::case pulse.schedule_three_segments {
+    expr {[llength [pulse_test::schedule]] == 3}
+}
 t::case pulse.schedule_sixteen_phases {
-    lassign [pulse_test::schedule] sel
+    set toggles [pulse_test::toggles]
     set period [expr {2 * $::bench::half_b}]
     set phases {}
     set levels {}
-    foreach point [lrange $sel 1 16] {
+    foreach point $toggles {
         lassign $point time level
         set offset [expr {fmod($time - $::bench::first_b, $period)}]
         lappend phases [expr {round($offset / $period * 16) % 16}]
@@ -155,18 +167,116 @@ t::case pulse.schedule_sixteen_phases {
     }
     expr {$phases eq {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} && $levels eq {1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}}
 }
+t::case pulse.schedule_segments_start_on_a_after_release {
+    set ok 1
+    foreach segment [pulse_test::schedule] {
+        lassign $segment sel reset
+        set first [lindex $sel 1 0]
+        if {[lindex $sel 0] ne {0 0} || [lindex $reset 1 0] != $::bench::reset_end
+                || $first < $::bench::start} {
+            set ok 0
+        }
+    }
+    set ok
+}
 t::case pulse.schedule_flip_backs {
-    lassign [pulse_test::schedule] sel
+    set sel [lindex [pulse_test::schedule] 2 0]
     set backs {}
-    foreach {up down} [lrange $sel 17 24] {
+    foreach {up down} [lrange $sel 1 8] {
         lappend backs [format %.1f [expr {[lindex $down 0] - [lindex $up 0]}]]
     }
     expr {$backs eq {10.0 20.0 30.0 45.0}}
 }
 t::case pulse.schedule_reset_in_mid_switch {
-    lassign [pulse_test::schedule] sel reset stop
+    lassign [lindex [pulse_test::schedule] end] sel reset stop
     set toggle [lindex $sel end 0]
     lassign [lindex $reset 2] fall level
     expr {[lindex $sel end 1] == 1 && $level == 0 && $fall - $toggle == $::bench::reset_after
         && $stop > [lindex $reset 3 0]}
+}
+
+# Five clk_a periods and two clk_b periods, 50 + 27.4 ns, rounded up to six
+# clk_b periods of 13.7 ns
+t::case pulse.schedule_slot_waits_for_settling {
+    pulse_test::schedule
+    set slot [bench::slot]
+    expr {abs([bench::settle] - 77.4) < 1e-9 && abs($slot - 82.2) < 1e-9}
+}
+t::case pulse.schedule_toggles_one_slot_apart {
+    set gaps {}
+    set period [expr {2 * $::bench::half_b}]
+    foreach segment [lrange [pulse_test::schedule] 0 1] {
+        set sel [lindex $segment 0]
+        foreach a [lrange $sel 1 end-1] b [lrange $sel 2 end] {
+            lappend gaps [format %.4f [expr {[lindex $b 0] - [lindex $a 0] - $period / 16.0}]]
+        }
+    }
+    expr {[llength $gaps] == 14 && [lsort -unique $gaps] eq [format %.4f [bench::slot]]}
+}
+t::case pulse.schedule_segment_settles_after_last_toggle {
+    set ok 1
+    foreach segment [lrange [pulse_test::schedule] 0 1] {
+        lassign $segment sel reset stop
+        if {$stop - [lindex $sel end 0] < [bench::settle]} {
+            set ok 0
+        }
+    }
+    set ok
+}
+
+# SHORTEST OVER SEGMENTS
+
+t::case pulse.shortest_of_later_segment {
+    pulse_test::schedule
+    lassign [bench::shortest_of {{{0 5e-9 1 5e-9}} {{0 4e-9 0 4e-9}}}] width at level segment
+    expr {$width == 4e-9 && $segment == 1 && $level == 0}
+}
+t::case pulse.shortest_of_earlier_segment {
+    pulse_test::schedule
+    lassign [bench::shortest_of {{{0 4e-9 0 4e-9}} {{0 5e-9 1 5e-9}}}] width at level segment
+    expr {$width == 4e-9 && $segment == 0}
+}
+t::case pulse.shortest_of_runt_in_middle {
+    pulse_test::schedule
+    lassign [bench::shortest_of {{{0 5e-9 1 5e-9}} {{1e-9 1e-9 1 0}} {{0 6e-9 0 6e-9}}}] width at level segment
+    expr {$width == 0 && $segment == 1}
+}
+t::fails pulse.shortest_of_empty_segment_fails "no pulse to measure" {
+    pulse_test::schedule
+    bench::shortest_of {{{0 5e-9 1 5e-9}} {}}
+}
+t::fails pulse.shortest_of_no_segment_fails "no segment" {
+    pulse_test::schedule
+    bench::shortest_of {}
+}
+
+# SEGMENTS SIDE BY SIDE
+
+proc pulse_test::tiny_deck {name lines} {
+    set dir [file join [t::rundir pulse_$name]]
+    spice::write_init $dir
+    set deck [file join $dir pulse.sp]
+    spice::write $deck [list "* $name" {*}$lines]
+    return $deck
+}
+set pulse_test::good {"V1 a 0 1" "R1 a 0 1k" ".tran 1n 2n" ".print tran v(a)"}
+set pulse_test::bad {"V1 a 0 1" "X1 a 0 no_such_cell" ".tran 1n 2n" ".print tran v(a)"}
+
+t::case pulse.run_all_times_each_segment {
+    pulse_test::schedule
+    set decks [list [pulse_test::tiny_deck good0 $pulse_test::good] [pulse_test::tiny_deck good1 $pulse_test::good]]
+    set seconds [bench::run_all $decks]
+    expr {[llength $seconds] == 2 && [string is double -strict [lindex $seconds 1]]}
+}
+t::fails pulse.run_all_fails_on_second_segment "*bad1*" {
+    pulse_test::schedule
+    bench::run_all [list [pulse_test::tiny_deck good2 $pulse_test::good] [pulse_test::tiny_deck bad1 $pulse_test::bad]]
+}
+t::fails pulse.run_all_fails_on_first_segment "*bad0*" {
+    pulse_test::schedule
+    bench::run_all [list [pulse_test::tiny_deck bad0 $pulse_test::bad] [pulse_test::tiny_deck good3 $pulse_test::good]]
+}
+t::fails pulse.run_all_fails_on_missing_deck "*absent*" {
+    pulse_test::schedule
+    bench::run_all [list [file join [t::rundir pulse_absent] absent.sp]]
 }

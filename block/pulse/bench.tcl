@@ -1,5 +1,9 @@
 # Usage: tclsh block/pulse/bench.tcl, as signoff's command bench on ux_clkctrl,
 # with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set.
+# The bench's schedule is cut into three segments that each start from
+# reset and run as separate ngspice processes side by side, one thread each:
+# toggles 0 to 7, toggles 8 to 15, and the flip-backs with the reset in
+# mid-switch. `tclsh block/pulse/bench.tcl run DECK` runs one of them.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -9,13 +13,14 @@ foreach part {measure spice} {
 source [file join $here measure.tcl]
 
 namespace eval bench {
+    variable script [file normalize [info script]]
     variable half_a 5.0            ;# ns
     variable half_b 6.85
     variable edge 0.1              ;# ns, 0 to 100% of each source edge
     variable first_b 4.0           ;# ns, first rise of clk_b
     variable reset_end 150.0       ;# ns
-    variable start 305.4           ;# ns, a clk_b rise, after A has started
-    variable slot 109.6            ;# ns, eight clk_b periods for one switch
+    variable start 250.6           ;# ns, a clk_b rise, 47 ns after clk_out starts on A
+    variable per_segment 8         ;# toggles in each of the first two segments
     variable flip_slot 137.0       ;# ns
     variable flip_after {10.0 20.0 30.0 45.0}   ;# ns from a toggle to its flip-back
     variable reset_after 30.0      ;# ns from a toggle to the reset in mid-switch
@@ -24,11 +29,34 @@ namespace eval bench {
     variable load 10e-15           ;# F on clk_out
 }
 
-# sel and rst_n as PWL points {time level}, times in ns, and the stop time
+# The longest a switch takes to settle, in ns. Either way sel takes two clk_a
+# falls to be synchronised and one more to move the held select; the side
+# left drops its two stages on two falls of its clock, and the side taken
+# raises its two on two of its own. Taken both ways, that is five clk_a
+# periods and two clk_b periods.
+proc bench::settle {} {
+    variable half_a
+    variable half_b
+    return [expr {5 * 2 * $half_a + 2 * 2 * $half_b}]
+}
+
+# One toggle's slot: the settling time rounded up to whole clk_b periods, so
+# that each toggle waits only until the switch has settled and the phase
+# offsets stay a sixteenth of clk_b apart
+proc bench::slot {} {
+    variable half_b
+    set period [expr {2 * $half_b}]
+    return [expr {ceil([settle] / $period) * $period}]
+}
+
+# The segments, each as {sel reset stop}: sel and rst_n as PWL points
+# {time level}, times in ns, and the stop time. Toggle k of the 16 lies a
+# sixteenth of clk_b later in its slot than toggle k - 1, whichever segment
+# holds it, and each segment starts with sel low, on A.
 proc bench::schedule {} {
     variable half_b
     variable start
-    variable slot
+    variable per_segment
     variable flip_slot
     variable flip_after
     variable reset_after
@@ -36,17 +64,26 @@ proc bench::schedule {} {
     variable tail
     variable reset_end
     set period [expr {2 * $half_b}]
-    set sel {{0 0}}
-    set level 0
+    set slot [slot]
+    set released [list {0 0} [list $reset_end 1]]
+    set segments {}
 
-    # 16 toggles, a sixteenth of clk_b later in each slot
-    for {set k 0} {$k < 16} {incr k} {
-        set level [expr {!$level}]
-        lappend sel [list [expr {$start + $k * $slot + $k * $period / 16.0}] $level]
+    # 16 toggles, alternating, per_segment to a segment; each segment ends a
+    # slot and a clk_b period after its last toggle's slot begins
+    for {set first 0} {$first < 16} {incr first $per_segment} {
+        set sel {{0 0}}
+        set level 0
+        for {set i 0} {$i < $per_segment} {incr i} {
+            set k [expr {$first + $i}]
+            set level [expr {!$level}]
+            lappend sel [list [expr {$start + $i * $slot + $k * $period / 16.0}] $level]
+        }
+        lappend segments [list $sel $released [expr {$start + $per_segment * $slot + $period}]]
     }
-    set time [expr {$start + 16 * $slot}]
 
     # Flip-backs before the switch completes
+    set sel {{0 0}}
+    set time $start
     foreach after $flip_after {
         lappend sel [list $time 1] [list [expr {$time + $after}] 0]
         set time [expr {$time + $flip_slot}]
@@ -54,11 +91,11 @@ proc bench::schedule {} {
 
     # Reset in mid-switch
     lappend sel [list $time 1]
-    set reset [list {0 0} [list $reset_end 1]]
+    set reset $released
     set fall [expr {$time + $reset_after}]
     lappend reset [list $fall 0] [list [expr {$fall + $reset_hold}] 1]
-    set stop [expr {$fall + $reset_hold + $tail}]
-    return [list $sel $reset $stop]
+    lappend segments [list $sel $reset [expr {$fall + $reset_hold + $tail}]]
+    return $segments
 }
 
 # PWL source text from {time level} points, with the source edge time
@@ -79,13 +116,18 @@ proc bench::pwl {name node points vdd} {
     return "V$name $node 0 PWL([join $words])"
 }
 
-proc bench::deck {path vdd} {
+# The deck asks for the KLU solver, which this ngspice has but does not take
+# by default (it reports SPARSE 1.3 otherwise). On the first 500 ns at tt the
+# two solvers gave the same pulses within 0.12 ps and KLU took two thirds of
+# the time (doc/block.md). The step stays at most 0.2 ns: a larger one moved
+# pulse widths by up to 76 ps.
+proc bench::deck {path vdd segment} {
     variable half_a
     variable half_b
     variable edge
     variable first_b
     variable load
-    lassign [schedule] sel reset stop
+    lassign $segment sel reset stop
     set lines [list "* pulse bench of ux_clkctrl" \
         ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
         "Vdd vdd 0 $vdd" \
@@ -95,12 +137,56 @@ proc bench::deck {path vdd} {
         [pwl sel sel $sel $vdd] [pwl rst rst_n $reset $vdd] \
         "Xdut clk_a clk_b clk_out div0 div1 rst_n sel 0 vdd ux_clkctrl" \
         [format "Cload clk_out 0 %g" $load] \
-        ".save v(clk_out)" \
+        ".save v(clk_out)" ".options klu" \
         [format ".tran 0.2n %gn" $stop] \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" "run" \
         "wrdata wave.txt v(clk_out)" "quit" ".endc"]
     spice::write $path $lines
     return $stop
+}
+
+# The shortest pulse of all segments as {width at level segment}, the
+# segment counted from 0; the earlier segment wins a tie
+proc bench::shortest_of {each} {
+    set shortest ""
+    set n 0
+    foreach pulses $each {
+        lassign [pulse::shortest $pulses] width at level
+        if {$shortest eq "" || $width < [lindex $shortest 0]} {
+            set shortest [list $width $at $level $n]
+        }
+        incr n
+    }
+    if {$shortest eq ""} {
+        error "no segment"
+    }
+    return $shortest
+}
+
+# Runs the decks side by side, each as `tclsh bench.tcl run DECK`, and
+# returns each one's ngspice seconds; any failure fails the whole
+proc bench::run_all {decks} {
+    variable script
+    set pipes {}
+    foreach deck $decks {
+        lappend pipes [open |[list [info nameofexecutable] $script run $deck 2>@1] r]
+    }
+    set seconds {}
+    set failures {}
+    foreach pipe $pipes deck $decks {
+        set text [read $pipe]
+        if {[catch {close $pipe} err]} {
+            lappend failures "$deck: [string trim $text]"
+        } elseif {![regexp {seconds = ([0-9.]+)} $text -> time]} {
+            lappend failures "$deck: no time in \"[string trim $text]\""
+        } else {
+            lappend seconds $time
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $seconds
 }
 
 proc bench::main {} {
@@ -113,28 +199,63 @@ proc bench::main {} {
         }
     }
     set vdd $::env(SIGNOFF_VDD)
-    set deck [file join $::env(SIGNOFF_DIR) pulse.sp]
-    set stop [deck $deck $vdd]
+    set decks {}
+    set stops {}
+    set n 0
+    foreach segment [schedule] {
+        set dir [file join $::env(SIGNOFF_DIR) segment$n]
+        file mkdir $dir
+        spice::write_init $dir
+        set deck [file join $dir pulse.sp]
+        lappend stops [deck $deck $vdd $segment]
+        lappend decks $deck
+        incr n
+    }
     set started [clock milliseconds]
-    spice::run $deck
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set table [measure::read_table [file join $::env(SIGNOFF_DIR) wave.txt]]
-    set times [measure::column $table time]
-    set values [measure::column $table v(clk_out)]
+    set seconds [run_all $decks]
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
 
-    # The first full clock after reset starts at its first rise past the release
-    set pulses [pulse::pulses $times $values $vdd [expr {$reset_end * 1e-9}]]
-    lassign [pulse::shortest $pulses] width at level
+    # In each segment the first full clock after reset starts at its first
+    # rise past the release
+    set each {}
+    foreach deck $decks {
+        set table [measure::read_table [file join [file dirname $deck] wave.txt]]
+        set times [measure::column $table time]
+        set values [measure::column $table v(clk_out)]
+        lappend each [pulse::pulses $times $values $vdd [expr {$reset_end * 1e-9}]]
+    }
+    set pulses [concat {*}$each]
+    set shortest [shortest_of $each]
+    lassign $shortest width at level segment
     set limit [expr {min($half_a, $half_b) * 1e-9}]
+    set simulated [tcl::mathop::+ {*}$stops]
     puts [format "pulses = %d" [llength $pulses]]
     puts [format "shortest_ns = %.4f" [expr {$width * 1e9}]]
     puts [format "shortest_at_ns = %.3f" [expr {$at * 1e9}]]
+    puts [format "shortest_segment = %d" $segment]
     puts [format "min_ratio = %.4f" [expr {$width / $limit}]]
-    puts [format "seconds_per_ns = %.3f" [expr {$seconds / $stop}]]
+    puts [format "simulated_ns = %.1f" $simulated]
+    puts [format "seconds_per_ns = %.3f" [expr {[tcl::mathop::+ {*}$seconds] / $simulated}]]
+    puts [format "wall_s = %.0f" $wall]
+}
+
+# One segment's run, as a child of bench::run_all
+proc bench::run_one {deck} {
+    set started [clock milliseconds]
+    spice::run $deck
+    puts [format "seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {bench::main} err]} {
+    if {[lindex $argv 0] eq "run" && [llength $argv] == 2} {
+        set command [list bench::run_one [lindex $argv 1]]
+    } elseif {[llength $argv] == 0} {
+        set command bench::main
+    } else {
+        puts stderr "usage: tclsh block/pulse/bench.tcl \[run DECK\]"
+        exit 2
+    }
+    if {[catch $command err]} {
         puts stderr "pulse: $err"
         exit 1
     }

@@ -48,23 +48,31 @@ Each side passes its request through two flops on the falling edge of its own cl
 
 block/pulse/bench.tcl is signoff's command bench pulse on ux_clkctrl, the routed block as a cell of its own. `make block_view` writes that cell from the routed block: its GDS with the top cell renamed and each I/O pin's stub drawn on its metal (the flow streams a pin on the pin purpose only), and its schematic from OpenROAD's write_cdl with the cells' CDL. The bench runs at both corners on signoff's Magic extraction of the cell, with clk_a at 10 ns, clk_b at 13.7 ns and div at 1.
 
-| Time | Stimulus |
+The schedule is cut into three segments, each a separate ngspice run from reset with sel low, and the three run side by side, one thread each. Each segment holds rst_n low from 0 to 150 ns. In the one-run bench at tt, clk_out began on clk_a 53 ns after that release, and each segment's first toggle comes at 250.6 ns, a clk_b rise.
+
+| Segment | Stimulus |
 |---|---|
-| 0 to 150 ns | rst_n low, sel low |
-| From 305.4 ns | 16 toggles of sel, alternating, one in each 109.6 ns slot (eight clk_b periods), each a sixteenth of clk_b later in its slot |
-| Then | Four toggles to B, flipped back 10, 20, 30 and 45 ns later, 137 ns apart |
-| Then | A toggle to B with rst_n low 30 ns later for 150 ns, and 150 ns to settle |
+| 0 | Toggles 0 to 7 of sel, alternating, one in each 82.2 ns slot, toggle k a sixteenth of clk_b later in its slot than toggle k - 1 |
+| 1 | Toggles 8 to 15, the same way, so that the 16 toggles take the 16 phases of clk_b |
+| 2 | Four toggles to B, flipped back 10, 20, 30 and 45 ns later, 137 ns apart; then a toggle to B with rst_n low 30 ns later for 150 ns, and 150 ns to settle |
 
-block/pulse/measure.tcl takes every high and low pulse of clk_out between 50% crossings after the first crossing past the reset's release. An excursion that leaves a rail by 10% of the swing and returns without reaching 50% counts as a pulse of zero width. The bench prints min_ratio, the shortest pulse over 5 ns, and its own cost in seconds per simulated ns. tests/pulse.test.tcl checks the measurement on drawn waveforms whose widths are known, and the schedule.
+block/pulse/measure.tcl takes every high and low pulse of clk_out between 50% crossings after the first crossing past the reset's release in each segment. An excursion that leaves a rail by 10% of the swing and returns without reaching 50% counts as a pulse of zero width. The bench prints min_ratio, the shortest pulse of all segments over 5 ns, the segment that holds it, the simulated time of all segments, its cost in ngspice seconds per simulated ns (the segments' seconds summed) and its wall time. tests/pulse.test.tcl checks the measurement on drawn waveforms whose widths are known, the schedule, the choice of the shortest pulse across segments, and that a segment whose ngspice fails fails the bench.
 
-The bench simulates 2,937 ns of about a thousand transistors with their wiring capacitance. The switch fault simulates it again after a clean run, so the bench and its fault would take CI past its 60 minutes on 8 cores. They therefore run from signoff/uxen_block.toml, outside CI (`signoff sim signoff/uxen_block.toml pulse` and `signoff run signoff/uxen_block.toml --only faults`), and switch_min_pulse stays open in signoff/pending. The figures below come from `signoff sim signoff/uxen_block.toml pulse` on the block of commit 753de35.
+Each toggle waits only until the switch has settled. Either way, sel takes two clk_a falls to be synchronised and one more to move the held select, the side left drops its two stages on two falls of its own clock, and the side taken raises its two on two of its own: five clk_a periods and two clk_b periods, 77.4 ns at most. The slot is that time rounded up to whole clk_b periods, six of them (bench::settle and bench::slot, with unit cases), so the phase offsets stay a sixteenth of clk_b apart.
 
-| Corner | Pulses | Shortest (ns) | At (ns) | min_ratio | Cost (s per simulated ns) |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 370 | 4.865 | 1868.5 | 0.973 | 0.56 |
-| ss_100C_1v60 | 368 | 4.819 | 1454.0 | 0.964 | 0.47 |
+The bench simulates about a thousand transistors with their wiring capacitance. Its deck asks for ngspice's KLU solver, which this ngspice has but does not choose by default (its log then says SPARSE 1.3). On the first 500 ns of the bench at tt, simulated outside signoff on the extraction of commit 68943ca, both solvers gave the same 47 pulses within 0.12 ps, and KLU took 174 s against 270 s. A maximum step of 0.5, 1 or 2 ns in place of 0.2 ns saved at most 10% of the time and moved pulse widths by up to 76 ps, so the step stays at 0.2 ns.
 
-Both corners meet the 0.9 of switch_min_pulse, through every toggle, flip-back and the reset in mid-switch, with no runt. Every pulse under 6 ns is a half of clk_a, from 4.865 to 5.150 ns at tt and from 4.819 to 5.161 ns at ss.
+signoff/uxen.toml lists the cell, the bench and the switch fault, so CI runs them on every commit, and `make test` ends by printing each corner's min_ratio, cost and wall time and each fault's time (block/pulse/cost.tcl, with unit cases). signoff runs the two corners side by side, but runs a fault's corners one after the other, so the switch fault takes twice the bench's wall time. The bench was first entered as one run of 2,498.6 ns. `signoff run signoff/uxen.toml` on that working tree (KLU, the 82.2 ns slot, no segments) took 856 s for the bench with both corners side by side and 1,803 s for the switch fault, 44 min 33 s in all (the mux fault's whole logic check ran the bench as well, at 1,809 s; that fault now names its own item of logic), which would leave CI too little of its 60 minutes on 8 cores. Hence the segments, which simulate 2,972.4 ns in all, but at most 1,128.6 ns in one run.
+
+| Run | Corner | Pulses | Shortest (ns) | Segment | min_ratio | Cost (s per simulated ns) | Wall (s) |
+|---|---|---|---|---|---|---|---|
+| One run, signoff, working tree above | tt_025C_1v80 | 292 | 4.863 | | 0.973 | 0.336 | |
+| One run, signoff, working tree above | ss_100C_1v60 | 288 | 4.822 | | 0.964 | 0.296 | |
+| Three segments, by hand on signoff's tt deck header and netlist of that run | tt_025C_1v80 | 308 | 4.856 | 2 | 0.971 | 0.365 | 400 |
+
+Both corners meet the 0.9 of switch_min_pulse, through every toggle, flip-back and the reset in mid-switch, with no runt. On the earlier 2,937 ns schedule with eight clk_b periods a slot and the SPARSE solver (block of commit 753de35), the figures were 0.973 at tt and 0.964 at ss, at 0.56 and 0.47 s per simulated ns.
+
+The switch fault (tests/faults/switch_rising_enables.patch, built by `make swapped_view`) was caught in the same signoff run: with rising-edge enables the one-run bench gave min_ratio 0.136 at tt (a 0.68 ns pulse at 1,013.4 ns) and 0.227 at ss.
 
 The study's sweeps (sel across the clk_a edge that captures A's first request, clk_a's fall across the handover clk_b edge of a flip-back, and rst_n while each selected clock is high) run only in the RTL bench on zero-delay models. In the study only these sweeps found the first two cases every time, and only a reset during a high phase showed the third, so the extracted bench's coverage of them is listed in signoff/pending.
 
