@@ -54,12 +54,12 @@ Findings
      - sel flips to B and back before the switch completes. Side A requests again while B's first stage still holds a request, both enables are high together, and clk_out has a 1.8 ns low pulse (0.36 of the half-period).
      - high
      - Each side's request also needs both stages of the other side low. It becomes a four-input term of sel, the two other stages and rst_n, built from ux_and4_2 and ux_nand4_1. The pulse bench adds toggle-back cases and a reset in mid-switch.
-     - block/rtl/clkctrl.v builds each request with ux_and4_2 from the held select, the other side's delayed first stage, the other side's enable and run. The RTL bench (block/tb, tests/block_rtl.test.tcl) flips sel back before a switch completes at ratios 1 and 4 and passes with both bindings, on zero-delay models. The pulse bench on the extracted block flips sel back four times, 10 to 45 ns after the toggle, and gave min_ratio 0.973 at tt and 0.964 at ss on the block of 753de35. It runs outside CI from signoff/uxen_block.toml, so switch_min_pulse stays open in signoff/pending.
+     - block/rtl/clkctrl.v builds each request with ux_and4_2 from the held select, the other side's delayed first stage, the other side's enable and run. The RTL bench (block/tb, tests/block_rtl.test.tcl) flips sel back before a switch completes at ratios 1 and 4 and passes with both bindings, on zero-delay models. The pulse bench on the extracted block flips sel back four times, 10 to 45 ns after the toggle, and runs in CI. In the CI run of commit eac3d4b it gave min_ratio 0.971 at tt and 0.964 at ss, and signoff passed switch_min_pulse.
    * - R8
      - At ss the hd clock path through mux2_1, and2_1, or2_1 and clkbuf_4 rises in 1.07 ns and falls in 1.90 ns. Every low pulse at divide-by-1 is then 4.17 ns, a ratio of 0.83 against the 0.9 required. NAND-NAND gating gives 0.957.
      - high
      - A rise-fall skew budget of 0.25 ns at ss on the clock path, a NAND-NAND combine bound by name, clock cells sized for balanced edges, and an OpenSTA skew report before the pulse bench.
-     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1, ux_dly4_1, ux_dfrtp_1 and ux_dfrtn_1 bound, clk_a's path differs by 0.007 ns and clk_b's by 0.005 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise and fall delay at the middle point at both corners. The pulse bench, outside CI, found every half of clk_a between 4.82 and 5.16 ns at both corners.
+     - ``make skew`` (block/skew.tcl) reports the rise and fall arrival at clk_out at ss on the routed block. With ux_clkmux2_1, ux_dly4_1, ux_dfrtp_1 and ux_dfrtn_1 bound, clk_a's path differs by 0.007 ns and clk_b's by 0.005 ns. With the hd mux2_1 bound, clk_a's path had differed by 0.467 ns. The datasheets give each arc's rise and fall delay at the middle point at both corners. The pulse bench on the block of 753de35 found every half of clk_a between 4.82 and 5.16 ns at both corners.
    * - R9
      - Global placement runs remove_buffers, which deleted the delay cell and the clk_out buffer of a probe block. The routed check would then fail on ux_dly4_1.
      - high
@@ -79,7 +79,7 @@ Findings
      - signoff runs faults last with the cores shared. A switch fault that rebuilds the block (about 4 min) and simulates about 1.9 us per corner on one core costs about 20 min and pushes CI to about 68 min.
      - high
      - ux_dfrtn_1 is drawn with the footprint and pin places of ux_dfrtp_1, and the fault's build swaps masters in the routed database. The pulse bench toggles as soon as the switch settles, and its cost is measured and kept in the CI budget.
-     - .ci/run prints the time of each step. cells/dfrtp/dfrtp_core.tcl draws ux_dfrtp_1 and ux_dfrtn_1 with one footprint and the same pin rectangles, and signoff's drawn and models checks pass on both. The switch's four stages are bound to ux_dfrtn_1. tests/swap.test.tcl runs block/swap/run.sh on the routed block: all four become ux_dfrtp_1 in place with CLK on the net that CLK_N had, and every instance of the streamed GDS stands where the routed one has it, in about 5 s. The two flops' LEF are the same apart from the clock pin's name, so no routed wire can meet the other flop's metal1. The first streamed swap shorted VDD to VSS, because KLayout found the flow's LEF files relative to the DEF's folder and placed every flipped cell one row off; block/swap/run.sh now takes its LEF files from SWAP_LEFS, and the test compares every instance's place with the routed GDS. The switch fault's runs in signoff's copy of the project failed the same way before that change, and it has not been run since. The switch fault and the pulse bench are entered in signoff/uxen_block.toml and run outside CI, because the bench takes about half an hour a corner.
+     - .ci/run prints the time of each step. cells/dfrtp/dfrtp_core.tcl draws ux_dfrtp_1 and ux_dfrtn_1 with one footprint and the same pin rectangles, and signoff's drawn and models checks pass on both. The switch's four stages are bound to ux_dfrtn_1. tests/swap.test.tcl runs block/swap/run.sh on the routed block: all four become ux_dfrtp_1 in place with CLK on the net that CLK_N had, and every instance of the streamed GDS stands where the routed one has it, in about 5 s. The two flops' LEF are the same apart from the clock pin's name, so no routed wire can meet the other flop's metal1. The first streamed swap shorted VDD to VSS, because KLayout found the flow's LEF files relative to the DEF's folder and placed every flipped cell one row off; block/swap/run.sh now takes its LEF files from SWAP_LEFS, and the test compares every instance's place with the routed GDS. The switch fault's runs in signoff's copy of the project failed the same way before that change. The pulse bench toggles one slot of six clk_b periods apart, the longest settling time rounded up, and runs as three segments side by side with ngspice's KLU solver. In the CI run of commit eac3d4b the bench took 464 s with both corners side by side, the switch fault took 823 s and was caught (min_ratio under 0.9), and CI took 38 min 14 s on 8 cores.
    * - R13
      - Loading the models through the ``.lib`` section takes 5 to 7 s per ngspice run, and 2,736 sequential bisection runs at 6 s take 34 min on 8 cores.
      - high
@@ -99,7 +99,7 @@ Findings
 Second review
 -------------
 
-A second review of the plan raised three cases against the switch by reading it. We ran each one on a behavioural model of the planned switch and of a corrected one (block/study, ``sh block/study/run.sh``, ratio 1, gate 0.2 ns, clock-to-Q 0.4 ns, delay cell 1.0 ns). All three held for the plan. The block RTL now follows the corrected scheme (doc/block.md), and its RTL bench runs each case and both window sweeps, on zero-delay models. The pulse bench on the extracted block runs the plan's phases, flip-backs and mid-switch reset outside CI, but not these sweeps.
+A second review of the plan raised three cases against the switch by reading it. We ran each one on a behavioural model of the planned switch and of a corrected one (block/study, ``sh block/study/run.sh``, ratio 1, gate 0.2 ns, clock-to-Q 0.4 ns, delay cell 1.0 ns). All three held for the plan. The block RTL now follows the corrected scheme (doc/block.md), and its RTL bench runs each case and both window sweeps, on zero-delay models. The pulse bench on the extracted block runs the plan's phases, flip-backs and mid-switch reset in CI, but not these sweeps.
 
 .. list-table::
    :header-rows: 1

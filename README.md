@@ -127,15 +127,15 @@ tests/check_bands.py reads a written GDS with KLayout and compares its nwell, ns
 
 ## CI budget
 
-CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed for fresh clones with an empty HOME and a copy of shared/ beside them: commit 0e1780c on this 8-core machine, 10 min 50 s in all, and commit 3047a76 with its cores limited to two (`taskset -c 0,1 bash .ci/run`, nproc 2), 27 min 44 s in all. The two commits differ only in how block/swap/run.sh finds its LEF files. Both ended in SIGNOFF OPEN with only the pulse bench's row open. Before ux_dfrtn_1 was added, commit 5959f2d had taken 19 min 58 s on two cores, 933 s of it characterisation.
+CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed for fresh clones with an empty HOME and a copy of shared/ beside them. On 8 cores they come from commit eac3d4b, the first with the pulse bench and the switch fault in CI, which took 38 min 14 s in all and ended in SIGNOFF PASS. The 2-core column still holds commit 3047a76 (`taskset -c 0,1 bash .ci/run`, nproc 2, 27 min 44 s), which ran neither the bench nor the switch fault.
 
-| Step | Budget on 8 cores (min) | Measured on 8 cores | Measured on 2 cores |
+| Step | Budget on 8 cores (min) | Measured on 8 cores (eac3d4b) | Measured on 2 cores (3047a76) |
 |---|---|---|---|
-| Build and extract the cells | 4 | 6 s for the six drawn cells and the extraction of them, their hd counterparts and the kit's two flops | 9 s |
-| Characterise our cells at two corners | 10 | 435 s for the six drawn cells (61 min of CPU time for the whole CI run). The hd counterparts are characterised only under `make datasheets` | 1,367 s (51 min of CPU time for the whole run) |
-| Two block runs | 6 | 73 s for the ux block with its binding check and skew report; the hd block is not built yet | 97 s |
-| Unit tests | 2 | 83 s, of which the dly4 fault-size test characterises a patched copy at both corners | 73 s |
-| signoff run without faults, pulse bench included | 20 | 51 s for the whole run with its four faults. The pulse bench runs outside CI (doc/block.md): 0.56 s per simulated ns at tt and 0.47 at ss on one core each, 27 and 23 min for its 2,937 ns | 117 s |
-| Faults, after the rest | 15 | 32 s for the four faults, inside the signoff run above. The switch fault, outside CI, would run the bench clean and planted at both corners | 60 s, inside the run above |
+| Build and extract the cells | 4 | 9 s for the six drawn cells and the extraction of them, their hd counterparts and the kit's two flops | 9 s |
+| Characterise our cells at two corners | 10 | 735 s for the six drawn cells. The hd counterparts are characterised only under `make datasheets`. The same cells took 435 s at commit 0e1780c | 1,367 s |
+| Two block runs | 6 | 119 s for the ux block with its binding check, skew report and block view; the hd block is not built yet | 97 s, without the block view |
+| Unit tests | 2 | 127 s, of which the dly4 fault-size test characterises a patched copy at both corners | 73 s |
+| signoff run without faults, pulse bench included | 20 | 465 s before the faults. The pulse bench took 464 s, both corners side by side, each as three ngspice runs side by side: 0.401 s per simulated ns at tt (444 s wall) and 0.356 at ss (395 s wall) for 2,972.4 ns | 117 s, without the bench |
+| Faults, after the rest | 15 | 837 s for the five faults. The switch fault took 823 s, its two corners one after the other, and the other four 72 s together | 60 s, without the switch fault |
 | Margin | 3 | | |
-| Total | 60 | 10 min 50 s | 27 min 44 s |
+| Total | 60 | 38 min 14 s | 27 min 44 s |

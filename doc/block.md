@@ -69,10 +69,12 @@ signoff/uxen.toml lists the cell, the bench and the switch fault, so CI runs the
 | One run, signoff, working tree above | tt_025C_1v80 | 292 | 4.863 | | 0.973 | 0.336 | |
 | One run, signoff, working tree above | ss_100C_1v60 | 288 | 4.822 | | 0.964 | 0.296 | |
 | Three segments, by hand on signoff's tt deck header and netlist of that run | tt_025C_1v80 | 308 | 4.856 | 2 | 0.971 | 0.365 | 400 |
+| Three segments, CI of commit eac3d4b | tt_025C_1v80 | 308 | 4.856 | 2 | 0.971 | 0.401 | 444 |
+| Three segments, CI of commit eac3d4b | ss_100C_1v60 | 302 | 4.819 | 0 | 0.964 | 0.356 | 395 |
 
 Both corners meet the 0.9 of switch_min_pulse, through every toggle, flip-back and the reset in mid-switch, with no runt. On the earlier 2,937 ns schedule with eight clk_b periods a slot and the SPARSE solver (block of commit 753de35), the figures were 0.973 at tt and 0.964 at ss, at 0.56 and 0.47 s per simulated ns.
 
-The switch fault (tests/faults/switch_rising_enables.patch, built by `make swapped_view`) was caught in the same signoff run: with rising-edge enables the one-run bench gave min_ratio 0.136 at tt (a 0.68 ns pulse at 1,013.4 ns) and 0.227 at ss.
+The switch fault (tests/faults/switch_rising_enables.patch, built by `make swapped_view`) is caught. With rising-edge enables the one-run bench gave min_ratio 0.136 at tt (a 0.68 ns pulse at 1,013.4 ns) and 0.227 at ss. In the CI run of commit eac3d4b the segments gave 0.130 at tt (a 0.65 ns pulse at 463.4 ns in segment 1) and 0.225 at ss, and the fault took 823 s with its two corners one after the other. CI took 38 min 14 s in all on 8 cores (README.md, CI budget).
 
 The study's sweeps (sel across the clk_a edge that captures A's first request, clk_a's fall across the handover clk_b edge of a flip-back, and rst_n while each selected clock is high) run only in the RTL bench on zero-delay models. In the study only these sweeps found the first two cases every time, and only a reset during a high phase showed the third, so the extracted bench's coverage of them is listed in signoff/pending.
 
