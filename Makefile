@@ -6,7 +6,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 # FUNCTION/CELL, one per layout source
-CELLS := nand4/ux_nand4_1 and4/ux_and4_2 clkmux2/ux_clkmux2_1 dly4/ux_dly4_1 dfrtp/ux_dfrtp_1 dfrtn/ux_dfrtn_1
+CELLS := nand4/ux_nand4_1 and4/ux_and4_2 clkmux2/ux_clkmux2_1 dly4/ux_dly4_1 dfrtp/ux_dfrtp_1 dfrtn/ux_dfrtn_1 \
+	clkinv/ux_clkinv_2 clkbuf/ux_clkbuf_4 conb/ux_conb_1
 NAMES := $(notdir $(CELLS))
 GDS := $(NAMES:%=build/gds/%.gds)
 LEF := $(NAMES:%=build/lef/%.lef)
@@ -16,7 +17,8 @@ SOURCES := $(wildcard tech/*.tcl) tech/template.tsv $(wildcard cells/*/*.tcl)
 # counterparts and the kit's flops feed only the datasheets and the hd
 # reference, so they are characterised under `make datasheets`.
 CORNERS := tt_025C_1v80 ss_100C_1v60
-HD_CELLS := sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__and4_2 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__dlygate4sd3_1
+HD_CELLS := sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__and4_2 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__dlygate4sd3_1 \
+	sky130_fd_sc_hd__clkinv_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__conb_1
 # The kit's flops, on which the sequential characterisation is tested
 HD_FLOPS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfrtn_1
 CHAR_CELLS := $(NAMES) $(HD_CELLS) $(HD_FLOPS)
@@ -34,7 +36,7 @@ VERILOG := $(NAMES:%=build/verilog/%.v)
 BLOCK_UX := build/block/ux/results/sky130hd/clkctrl_ux/base
 COMMITTED_LEF := $(foreach cell,$(CELLS),cells/$(cell).lef)
 UX_COUNTERPARTS := $(foreach name,$(NAMES),$(shell awk -F'\t' '$$1 == "$(name)" {print $$3}' cells/counterparts.tsv))
-TIE_CELLS := "TIEHI_CELL_AND_PORT=sky130_fd_sc_hd__conb_1 HI" "TIELO_CELL_AND_PORT=sky130_fd_sc_hd__conb_1 LO"
+TIE_CELLS := "TIEHI_CELL_AND_PORT=ux_conb_1 HI" "TIELO_CELL_AND_PORT=ux_conb_1 LO"
 BLOCK_SOURCES := block/rtl/clkctrl.v block/bind_ux.v $(wildcard block/flow/*)
 
 .PHONY: all cells extracted char hd_char libs verilog datasheets block block_view swapped_view skew test unit signoff clean

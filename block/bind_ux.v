@@ -55,26 +55,23 @@ module cc_dfrtn (
     ux_dfrtn_1 u (.Q(Q), .CLK_N(CLK_N), .D(D), .RESET_B(RESET_B));
 endmodule
 
-// hd cell until ux_clkinv_2 is drawn
 module cc_inv (
     output wire Y,
     input  wire A
 );
-    sky130_fd_sc_hd__clkinv_2 u (.Y(Y), .A(A));
+    ux_clkinv_2 u (.Y(Y), .A(A));
 endmodule
 
-// hd cell until ux_clkbuf_4 is drawn
 module cc_buf (
     output wire X,
     input  wire A
 );
-    sky130_fd_sc_hd__clkbuf_4 u (.X(X), .A(A));
+    ux_clkbuf_4 u (.X(X), .A(A));
 endmodule
 
-// hd cell until ux_conb_1 is drawn
 module cc_conb (
     output wire HI,
     output wire LO
 );
-    sky130_fd_sc_hd__conb_1 u (.HI(HI), .LO(LO));
+    ux_conb_1 u (.HI(HI), .LO(LO));
 endmodule

@@ -194,14 +194,7 @@ proc char::prints_in {text log count} {
 # agree within the tolerance with its current at a tenth of gmin, where
 # gmin no longer outweighs the cell.
 proc char::read_leakage {log count} {
-    set text [kit::slurp $log]
-    set parts [regexp -all -inline -indices -line {^gmin check at \S+$} $text]
-    if {[llength $parts] != 1} {
-        error "no single gmin check in $log"
-    }
-    lassign [lindex $parts 0] start end
-    set first [prints_in [string range $text 0 $start] $log $count]
-    set second [prints_in [string range $text $end end] $log $count]
+    lassign [leakage_pair $log $count] first second
     for {set k 0} {$k < $count} {incr k} {
         set at [lindex $first $k]
         set below [lindex $second $k]
@@ -211,6 +204,34 @@ proc char::read_leakage {log count} {
         }
     }
     return $first
+}
+
+# Supply currents at gmin and at a tenth of it
+proc char::leakage_pair {log count} {
+    set text [kit::slurp $log]
+    set parts [regexp -all -inline -indices -line {^gmin check at \S+$} $text]
+    if {[llength $parts] != 1} {
+        error "no single gmin check in $log"
+    }
+    lassign [lindex $parts 0] start end
+    return [list [prints_in [string range $text 0 $start] $log $count] \
+        [prints_in [string range $text $end end] $log $count]]
+}
+
+# A tie cell's devices are both on with no drain-source voltage and its
+# junctions are unbiased, so its supply current is zero to the solver's
+# rounding and the settled test cannot judge it. Each copy must stay
+# within tie_bound at both gmin values, and the bound is its leakage.
+proc char::read_tie_leakage {log count} {
+    foreach currents [leakage_pair $log $count] {
+        foreach current $currents {
+            if {abs($current) > $spice::tie_bound} {
+                error [format "tie cell draws %.4g A, more than the bound of %.4g A, in %s" \
+                    $current $spice::tie_bound $log]
+            }
+        }
+    }
+    return [lrepeat $count [expr {-$spice::tie_bound}]]
 }
 
 # Two figures of one state agree within the tolerance of the larger; two
@@ -225,6 +246,9 @@ proc char::leakage_settled {at below} {
 proc char::setup {corner_name cell} {
     global root
     set corner [project::corner $root $corner_name]
+    if {[project::tie $root $cell]} {
+        return [tie_setup $corner_name $cell $corner]
+    }
     lassign [project::function $root $cell] output function
     set reference [project::reference $root $cell]
     lassign [kit::axes [project::kit_lib $corner_name] $reference] slews loads
@@ -244,6 +268,26 @@ proc char::setup {corner_name cell} {
         process [dict get $corner process] reference $reference slews $slews loads $loads \
         inputs $inputs output $output function $function netlist $netlist ports $ports \
         hold [hold_time $slews $loads $vdd] dir [file join $root build char $corner_name $cell]]
+}
+
+# A tie cell has no input and no arc, only its leakage
+proc char::tie_setup {corner_name cell corner} {
+    global root
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file exists $netlist]} {
+        error "no extracted netlist $netlist; run signoff extract first"
+    }
+    set ports [spice::ports $netlist $cell]
+    set outputs [project::outputs $root $cell]
+    foreach port $ports {
+        if {$port ni $char::supplies && $port ni [lmap row $outputs {lindex $row 0}]} {
+            error "tie cell $cell has the input $port"
+        }
+    }
+    return [dict create cell $cell corner $corner_name kind tie vdd [dict get $corner vdd] \
+        temp [dict get $corner temp] process [dict get $corner process] outputs $outputs \
+        reference [project::reference $root $cell] \
+        inputs {} netlist $netlist ports $ports dir [file join $root build char $corner_name $cell]]
 }
 
 # Arc runs of a cell: arc_PIN_N for each sensitising side state. Pins are
@@ -281,11 +325,17 @@ proc char::run {corner_name cell name} {
         set header [spice::header "$cell leakage at $corner" $models $netlist $temp]
         set states [leakage_deck $deck $header $cell $ports $inputs $vdd]
         set log [spice::run $deck]
-        set currents [read_leakage $log [llength $states]]
+        if {[dict exists $setup kind]} {
+            set currents [read_tie_leakage $log [llength $states]]
+        } else {
+            set currents [read_leakage $log [llength $states]]
+        }
         set result {}
         foreach state $states current $currents {
             dict lappend result leakage [list [logic::when $state] [expr {-$current * $vdd * 1e9}]]
         }
+    } elseif {[dict exists $setup kind]} {
+        error "$cell has no run $name"
     } else {
         set found ""
         foreach run [runs $function $inputs] {
@@ -319,6 +369,9 @@ proc char::run {corner_name cell name} {
 
 proc char::collect {corner_name cell} {
     set setup [setup $corner_name $cell]
+    if {[dict exists $setup kind]} {
+        return [collect_tie $setup]
+    }
     dict with setup {}
     set result [dict create cell $cell corner $corner vdd $vdd temp $temp \
         reference $reference slews $slews loads $loads inputs $inputs output $output \
@@ -351,6 +404,21 @@ proc char::collect {corner_name cell} {
     puts "$cell at $corner: [format %.1f $seconds] s of ngspice runs"
 }
 
+proc char::collect_tie {setup} {
+    dict with setup {}
+    set path [file join $dir leakage result.tcl]
+    if {![file readable $path]} {
+        error "no result of run leakage of $cell at $corner ($path)"
+    }
+    set part [kit::slurp $path]
+    set result [dict create cell $cell corner $corner kind tie vdd $vdd temp $temp outputs $outputs \
+        reference $reference leakage [dict get $part leakage] seconds [dict get $part seconds]]
+    set fh [open [file join $dir result.tcl] w]
+    puts $fh $result
+    close $fh
+    puts "$cell at $corner: [format %.1f [dict get $part seconds]] s of ngspice runs"
+}
+
 # MAKE RULES
 
 # One rule for every run and one for each cell's result, so that make can
@@ -361,6 +429,8 @@ proc char::makefile {corners cells} {
     foreach cell $cells {
         if {[project::sequential $root $cell] ne ""} {
             set names [sequential::runs [lindex $corners 0] $cell]
+        } elseif {[project::tie $root $cell]} {
+            set names [list leakage]
         } else {
             lassign [project::function $root $cell] output function
             set pins [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]]

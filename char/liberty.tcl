@@ -30,6 +30,10 @@ proc liberty::read_result {root corner cell} {
     if {[dict exists $result kind] && [dict get $result kind] eq "sequential"} {
         variable flop_keys
         set keys $flop_keys
+    } elseif {[dict exists $result kind] && [dict get $result kind] eq "tie"} {
+        set keys {cell corner vdd temp outputs leakage}
+    } elseif {[dict exists $result kind]} {
+        error "result $path is of the unknown kind [dict get $result kind]"
     }
     foreach key $keys {
         if {![dict exists $result $key]} {
@@ -88,8 +92,8 @@ proc liberty::leakage_lines {leakage} {
     set lines [list "        cell_leakage_power : [format %.6g [expr {$total / [llength $leakage]}]];"]
     foreach state $leakage {
         lassign $state when value
-        lappend lines "        leakage_power () \{" \
-            "            when : \"$when\";" \
+        set when_line [expr {$when eq "" ? {} : [list "            when : \"$when\";"]}]
+        lappend lines "        leakage_power () \{" {*}$when_line \
             "            value : [format %.6g $value];" \
             "        \}"
     }
@@ -110,6 +114,9 @@ proc liberty::supply_lines {} {
 }
 
 proc liberty::cell_lines {root result} {
+    if {[dict exists $result kind] && [dict get $result kind] eq "tie"} {
+        return [tie_lines $root $result]
+    }
     if {[dict exists $result kind]} {
         return [flop_lines $root $result]
     }
@@ -174,6 +181,9 @@ proc liberty::cell_lines {root result} {
 }
 
 proc liberty::templates {result} {
+    if {[dict exists $result kind] && [dict get $result kind] eq "tie"} {
+        return {}
+    }
     if {[dict exists $result kind]} {
         return [flop_templates $result]
     }
@@ -186,6 +196,26 @@ proc liberty::templates {result} {
         "    power_lut_template (\"power_$cell\") \{" \
         "        variable_1 : \"input_transition_time\";" \
         "        variable_2 : \"total_output_net_capacitance\";" {*}$axes "    \}"]
+}
+
+# TIE CELLS
+
+proc liberty::tie_lines {root result} {
+    dict with result {}
+    set lines [list "    cell (\"$cell\") \{" "        area : [area $root $cell];"]
+    lappend lines {*}[leakage_lines $leakage]
+    lappend lines {*}[supply_lines]
+    foreach row $outputs {
+        lassign $row pin function
+        lappend lines "        pin (\"$pin\") \{" \
+            "            direction : \"output\";" \
+            "            function : \"$function\";" \
+            "            related_power_pin : \"VPWR\";" \
+            "            related_ground_pin : \"VGND\";" \
+            "        \}"
+    }
+    lappend lines "    \}"
+    return $lines
 }
 
 # FLOPS

@@ -47,12 +47,35 @@ proc project::table {path} {
 }
 
 proc project::function {root cell} {
+    set outputs [outputs $root $cell]
+    if {[llength $outputs] != 1} {
+        error "$cell has [llength $outputs] outputs in char/functions.tsv"
+    }
+    return [lindex $outputs 0]
+}
+
+# Every {output function} row of a cell
+proc project::outputs {root cell} {
+    set outputs {}
     foreach row [table [file join $root char functions.tsv]] {
         if {[lindex $row 0] eq $cell} {
-            return [lrange $row 1 2]
+            lappend outputs [lrange $row 1 2]
         }
     }
-    error "no function for $cell in char/functions.tsv"
+    if {[llength $outputs] == 0} {
+        error "no function for $cell in char/functions.tsv"
+    }
+    return $outputs
+}
+
+# A tie cell: every output a constant, 1 or 0
+proc project::tie {root cell} {
+    foreach row [outputs $root $cell] {
+        if {[lindex $row 1] ni {0 1}} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # The kit cell whose axes a cell takes: its hd counterpart, or itself

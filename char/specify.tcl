@@ -256,6 +256,9 @@ proc specify::generate {liberty source output} {
         foreach line $lines {
             lappend block "        $line"
         }
+    } elseif {![regexp {direction : "input"} $body]} {
+        # A tie cell has no arc and keeps no specify block
+        set block {}
     } else {
         set arcs [specify::arcs $text $cell]
         set slew [lindex $arcs 0 4 $slew_index]
@@ -271,12 +274,14 @@ proc specify::generate {liberty source output} {
             lappend block "        $path"
         }
     }
-    lappend block "    endspecify" "    $end"
     set at [string last "endmodule" $verilog]
     if {$at < 0} {
         error "no endmodule in $source"
     }
-    set verilog "[string range $verilog 0 [expr {$at - 1}]][join $block \n]\n[string range $verilog $at end]"
+    if {[llength $block]} {
+        lappend block "    endspecify" "    $end"
+        set verilog "[string range $verilog 0 [expr {$at - 1}]][join $block \n]\n[string range $verilog $at end]"
+    }
 
     file mkdir [file dirname $output]
     set fh [open $output w]

@@ -4,6 +4,7 @@ namespace eval spice {
     # no state by more than leak_tolerance.
     variable gmin 1e-17
     variable leak_tolerance 0.05
+    variable tie_bound 1e-15       ;# A, the stated leakage of a tie cell
 }
 
 # Ports of the first .subckt in a netlist

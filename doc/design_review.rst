@@ -44,7 +44,7 @@ Findings
      - The hd load axes differ from cell to cell (top point 124.5 fF for nand4_1, 517.3 fF for clkbuf_4). One common axis would compare unlike points and leave the tree buffer under-characterised.
      - medium
      - Each cell takes the load axis of its hd counterpart, read from the kit's Liberty.
-     - char/char.tcl takes each cell's slew and load axes from its hd counterpart in the kit's Liberty of the same corner. tests/char.test.tcl reads the axes of nand4_1 and clkbuf_4, whose load axes end at 0.1245220 and 0.5172830 pF, and fails on an unknown cell and a garbled index. The signoff arcs check passed on both cells at both corners with these axes.
+     - char/char.tcl takes each cell's slew and load axes from its hd counterpart in the kit's Liberty of the same corner. tests/char.test.tcl reads the axes of nand4_1 and clkbuf_4, whose load axes end at 0.1245220 and 0.5172830 pF, and fails on an unknown cell and a garbled index. The signoff arcs check passed on both cells at both corners with these axes. ux_clkbuf_4, the block's tree buffer and clk_out driver, takes clkbuf_4's axes, up to 517.3 fF at tt and 1.118 pF at ss, and the arcs check passed on it too.
    * - R6
      - Our ngspice run of the extracted hd nand4_1 gives 131 and 113 ps where the kit's tables give 114 and 103 ps (tt, 0.053 ns, 7.9 fF). An identical cell would look 9 to 15% slower than hd.
      - medium
@@ -69,7 +69,7 @@ Findings
      - TIEHI_CELL_AND_PORT set in the design configuration is overridden by the platform configuration, which is read later, and the flow still uses sky130_fd_sc_hd__conb_1.
      - medium
      - The ux variant passes the tie cells on the make command line, and the ux netlist may hold no hd counterpart of a ux cell.
-     - The Makefile passes TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT on the flow's command line, and block/check_binding.tcl rejects any instance of nand4_1 or and4_2 in the routed ux netlist. The tie cell is still sky130_fd_sc_hd__conb_1, because ux_conb_1 is not drawn yet.
+     - The Makefile passes TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT on the flow's command line, and block/check_binding.tcl rejects any instance of nand4_1 or and4_2 in the routed ux netlist. The tie cell is ux_conb_1, and the routed ux block holds no conb_1, clkinv_2 or clkbuf_4 of hd.
    * - R11
      - Dropping one nfet from a four-high stage of a dlygate-like cell changes cell_fall by -8.4% at light load but only by -4.1 to -5.0% at 124.5 fF. signoff may draw that column, and the fault would be caught by chance.
      - medium

@@ -479,6 +479,24 @@ t::fails corner_name_prefix {no corner tt_025C_1v8 in *} {
     project::corner $t::root tt_025C_1v8
 }
 
+# FUNCTIONS
+
+t::case functions_tie_cell {
+    expr {[project::tie $t::root ux_conb_1] && [project::outputs $t::root ux_conb_1] eq {{HI 1} {LO 0}}}
+}
+t::case functions_inverter_not_tie {
+    expr {![project::tie $t::root ux_clkinv_2] && [project::function $t::root ux_clkinv_2] eq {Y !A}}
+}
+t::case functions_buffer_not_tie {
+    expr {![project::tie $t::root ux_clkbuf_4] && [project::function $t::root sky130_fd_sc_hd__clkbuf_4] eq {X A}}
+}
+t::fails functions_two_outputs_not_one "ux_conb_1 has 2 outputs in char/functions.tsv" {
+    project::function $t::root ux_conb_1
+}
+t::fails functions_unknown_cell "no function for ux_absent_1 in char/functions.tsv" {
+    project::outputs $t::root ux_absent_1
+}
+
 t::case models_tt {
     set lines [kit::model_section [project::model_lib] tt]
     set fet [lsearch -inline -glob $lines "*/continuous/parameters_fet_tt.spice"]
@@ -546,6 +564,24 @@ t::fails leakage_short_second {no leakage result for copy 2 in *} {
 }
 t::fails leakage_zero_state {leakage of copy 1 moves from 0 to 0 A at a tenth of gmin in *} {
     char::read_leakage [char_test::case_file leakage_zero.out] 3
+}
+t::case tie_leakage_within_bound {
+    expr {[char::read_tie_leakage [char_test::case_file tie_leakage_good.out] 1] == -1e-15}
+}
+t::case tie_leakage_at_bound {
+    expr {[char::read_tie_leakage [char_test::case_file tie_leakage_at_bound.out] 1] == -1e-15}
+}
+t::fails tie_leakage_past_bound_at_gmin {tie cell draws -1.2e-15 A, more than the bound of 1e-15 A, in *} {
+    char::read_tie_leakage [char_test::case_file tie_leakage_over_first.out] 1
+}
+t::fails tie_leakage_past_bound_below_gmin {tie cell draws 1.2e-15 A, more than the bound of 1e-15 A, in *} {
+    char::read_tie_leakage [char_test::case_file tie_leakage_over_second.out] 1
+}
+t::fails tie_leakage_no_check {no single gmin check in *} {
+    char::read_tie_leakage [char_test::case_file leakage_no_check.out] 3
+}
+t::fails tie_leakage_garbled {garbled leakage result*} {
+    char::read_tie_leakage [char_test::case_file tie_leakage_nan.out] 1
 }
 t::case leakage_deck_checks_lower_gmin {
     set lines [char::leakage_control {i(Vdd0) i(Vdd1)}]

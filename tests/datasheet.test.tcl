@@ -443,7 +443,11 @@ proc datasheet_test::kit_library {} {
             [table_text fall_transition delay_7_7 $axes $clear_slew $time_step]]]
     set flop [group {cell ("nokit__dff_1")} {leakage_power () { value : 0.02; }} $clock $data $reset $output]
 
-    return [group {library ("nokit")} {*}$templates $buffer $nand $flop]
+    set tie [group {cell ("nokit__tie_1")} {cell_leakage_power : 0.003;} \
+        [group {pin ("HI")} {direction : "output";} {function : "1";}] \
+        [group {pin ("LO")} {direction : "output";} {function : "0";}]]
+
+    return [group {library ("nokit")} {*}$templates $buffer $nand $flop $tie]
 }
 
 # RESULTS
@@ -527,7 +531,7 @@ proc datasheet_test::build {} {
     set library [file join $root pdk sky130A libs.ref sky130_fd_sc_hd]
     file mkdir [file join $library lef] [file join $library lib]
     file copy -force [file join $cases kit.lef] [file join $library lef sky130_fd_sc_hd.lef]
-    foreach {cell function} {ux_buf_1 buf ux_nand2_1 nand2 ux_dff_1 dff} {
+    foreach {cell function} {ux_buf_1 buf ux_nand2_1 nand2 ux_dff_1 dff ux_tie_1 tie} {
         file mkdir [file join $root cells $function]
         file copy -force [file join $cases cells.lef] [file join $root cells $function $cell.lef]
     }
@@ -546,6 +550,12 @@ proc datasheet_test::build {} {
             [list [arc A B negative_unate $ours] [arc B A negative_unate [shifted $ours 0.05]]]]
         save $root [logic_result nokit__nand2_1 $corner $vdd $temp nokit__nand2_1 Y !(A&B) \
             [list [arc B A negative_unate [shifted $bench 0.05]] [arc A B negative_unate $bench]]]
+
+        # Tie cell, leakage only
+        foreach cell {ux_tie_1 nokit__tie_1} {
+            datasheet_test::save $root [dict create cell $cell corner $corner kind tie vdd $vdd temp $temp \
+                outputs {{HI 1} {LO 0}} reference nokit__tie_1 leakage [list [list {} [expr {$vdd * 1e-6}]]] seconds 0.5]
+        }
 
         # Flop, with the counterpart's checks 0.01 below ours
         save $root [flop_result ux_dff_1 $corner $vdd $temp $flop_edge $flop_clear 0]
@@ -627,8 +637,25 @@ t::case datasheet.flop_constraints_at_first_point {
         && [lindex [datasheet_test::rows $lines "RESET_B low pulse"] 0] eq "| RESET_B low pulse | tt_025C_1v80 | 0.01 |  | 300.0 | 290.0 | 280.0 |"
         && [llength [lsearch -all -glob $lines "| * | ??_*_?v?? | 0.01 | *"]] == 18}
 }
+t::case datasheet.tie_page_ports_and_leakage {
+    set lines [datasheet_test::page ux_tie_1]
+    expr {"| HI | output | Output, tied to 1 |  |  |  |" in $lines
+        && "| LO | output | Output, tied to 0 |  |  |  |" in $lines
+        && "| tt_025C_1v80 | 1.8e-06 | 1.8e-06 | 0.003 |" in $lines
+        && "| ss_100C_1v60 | 1.6e-06 | 1.6e-06 | 0.003 |" in $lines
+        && [llength [lsearch -all -glob $lines "*to HI*"]] == 0}
+}
+t::case datasheet.reference_skips_tie {
+    datasheet_test::with_kit {
+        datasheet::reference $datasheet_test::root {nokit__tie_1 nokit__buf_1}
+    }
+    set fh [open [file join $datasheet_test::root doc hd_reference.md]]
+    set text [read $fh]
+    close $fh
+    expr {![string match "*nokit__tie_1 |*" $text] && [string match "*| nokit__buf_1 | tt_025C_1v80 |*" $text]}
+}
 t::case datasheet.generated_pages_fit {
-    set counts [lmap cell {ux_buf_1 ux_nand2_1 ux_dff_1} {llength [datasheet_test::page $cell]}]
+    set counts [lmap cell {ux_buf_1 ux_nand2_1 ux_dff_1 ux_tie_1} {llength [datasheet_test::page $cell]}]
     expr {[tcl::mathfunc::max {*}$counts] <= $datasheet::page_limit}
 }
 t::case datasheet.reference_row {

@@ -79,6 +79,12 @@ proc liberty_test::mux {} {
     return [result ux_mux2_1 {A0 A1 S} X "(A0&!S)|(A1&S)" $arcs $leakage]
 }
 
+proc liberty_test::tie {} {
+    variable corner
+    return [dict create cell ux_tie_1 corner $corner kind tie vdd 1.8 temp 25 \
+        outputs {{HI 1} {LO 0}} leakage {{{} 0.0021}} seconds 1.0]
+}
+
 proc liberty_test::save {root result} {
     set path [file join $root build char [dict get $result corner] [dict get $result cell] result.tcl]
     write_file $path "$result\n"
@@ -102,9 +108,11 @@ namespace eval liberty_test {
     lef $root first ux_twice_1 "  SIZE 1.38 BY 2.72 ;\n"
     lef $root second ux_twice_1 "  SIZE 1.84 BY 2.72 ;\n"
     lef $root broken ux_broken_1 "  SIZE 1.38 BY 2.72 ;\n"
+    lef $root tie ux_tie_1 "  SIZE 1.38 BY 2.72 ;\n"
     save $root [inverter]
     save $root [mux]
-    liberty::write $root $corner $lib {ux_inv_1 ux_mux2_1}
+    save $root [tie]
+    liberty::write $root $corner $lib {ux_inv_1 ux_mux2_1 ux_tie_1}
     variable text [read_file $lib]
 }
 
@@ -495,4 +503,37 @@ t::case specify_when_becomes_if {
 }
 t::fails specify_when_garbled "unsupported when condition*" {
     specify::condition "A0|(A1"
+}
+
+# TIE CELLS
+
+t::case liberty_tie_pins_constant {
+    set body [liberty_test::cell ux_tie_1]
+    set pins [liberty_test::groups $body {pin ("HI")}]
+    set low [liberty_test::groups $body {pin ("LO")}]
+    expr {[llength $pins] == 1 && [string match {*function : "1";*} [lindex $pins 0]]
+          && [llength $low] == 1 && [string match {*function : "0";*} [lindex $low 0]]
+          && ![string match "*timing*" $body] && ![string match "*when*" $body]
+          && [string match "*cell_leakage_power : 0.0021;*" $body]}
+}
+t::fails liberty_tie_without_outputs "result * has no outputs" {
+    liberty_test::broken_write [dict remove [dict replace [liberty_test::tie] cell ux_broken_1] outputs]
+}
+t::fails liberty_result_unknown_kind "result * is of the unknown kind latch" {
+    liberty_test::broken_write [dict replace [liberty_test::tie] cell ux_broken_1 kind latch]
+}
+t::case specify_tie_keeps_model {
+    set source [file join $liberty_test::run ux_tie_1.v]
+    liberty_test::write_file $source "module ux_tie_1 (HI, LO);\n    output HI;\n    output LO;\n    assign HI = 1'b1;\n    assign LO = 1'b0;\nendmodule\n"
+    set output [liberty_test::generate $liberty_test::lib $source tie]
+    expr {[liberty_test::read_file $output] eq [liberty_test::read_file $source]}
+}
+t::fails specify_inputs_without_arcs "no timing arcs for ux_broken_1" {
+    set lib [file join $liberty_test::run noarcs.lib]
+    liberty_test::write_file [file join $liberty_test::root build char $liberty_test::corner ux_broken_1 result.tcl] \
+        "[dict replace [liberty_test::inverter] cell ux_broken_1 arcs {}]\n"
+    liberty::write $liberty_test::root $liberty_test::corner $lib ux_broken_1
+    set source [file join $liberty_test::run ux_broken_1.v]
+    liberty_test::write_file $source "module ux_broken_1 (Y, A);\n    output Y;\n    input A;\n    assign Y = ~A;\nendmodule\n"
+    liberty_test::generate $lib $source noarcs
 }

@@ -32,3 +32,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 # bound clock inverter of the control flops, whose input CTS would rewire
 # and which repair_clock_inverters would replace by clones.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {clk_b b_div_mux.X}
+ifeq ($(VARIANT),ux)
+export CTS_ARGS += -buf_list ux_clkbuf_4 -root_buf ux_clkbuf_4
+endif

@@ -84,4 +84,29 @@ MACRO ux_dff_1
   END VPWR
 END ux_dff_1
 
+MACRO ux_tie_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.720 ;
+  SITE unithd ;
+  PIN HI
+    DIRECTION OUTPUT ;
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+  END LO
+  PIN VGND
+    DIRECTION INOUT ;
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+  END VPWR
+END ux_tie_1
+
 END LIBRARY

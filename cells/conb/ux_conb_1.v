@@ -1,0 +1,27 @@
+// Tie cell, HI = 1 and LO = 0.
+`timescale 1ns / 1ps
+`celldefine
+module ux_conb_1 (
+    HI,
+    LO
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output HI;
+    output LO;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`endcelldefine

@@ -4,11 +4,11 @@ Uxen is a small standard-cell library for SKY130 and one clock-control block bui
 
 Each cell keeps the pin names and port order of its hd counterpart and can replace that cell in a netlist by name. No cell may be wider than its counterpart. A wider cell is printed on the width list and does not fail CI.
 
-The block divides one source clock by 1, 2, 4 or 8 and switches glitch-free between that clock and a second, unrelated clock. Its four-input request terms and its NAND-NAND clock gating use our cells, the cells of the plan that are not drawn yet are bound to their hd counterparts for now, and the rest of its logic comes from hd. doc/block.md describes it, and `make block` places and routes it.
+The block divides one source clock by 1, 2, 4 or 8 and switches glitch-free between that clock and a second, unrelated clock. Its clock path, request terms, switch stages, divider flops and tie cell use our cells, CTS builds its trees from ux_clkbuf_4, and the rest of its logic comes from hd. doc/block.md describes it, and `make block` places and routes it.
 
 ## Cells
 
-Our widths are read from the SIZE line of the committed LEF (2.300 um for ux_nand4_1, 3.680 um for ux_and4_2, ux_clkmux2_1 and ux_dly4_1, 9.200 um for ux_dfrtp_1 and ux_dfrtn_1), and a site is 0.46 um. The hd widths are those that `tclsh tests/widths.tcl` reads from the kit's LEF.
+Our widths are read from the SIZE line of the committed LEF (1.380 um for ux_conb_1, 1.840 um for ux_clkinv_2, 2.300 um for ux_nand4_1, 2.760 um for ux_clkbuf_4, 3.680 um for ux_and4_2, ux_clkmux2_1 and ux_dly4_1, 9.200 um for ux_dfrtp_1 and ux_dfrtn_1), and a site is 0.46 um. The hd widths are those that `tclsh tests/widths.tcl` reads from the kit's LEF.
 
 | Cell | Function | Width (sites) | hd counterpart | hd width (sites) |
 |---|---|---|---|---|
@@ -18,6 +18,9 @@ Our widths are read from the SIZE line of the committed LEF (2.300 um for ux_nan
 | ux_dly4_1 | X = A, delayed | 8 | sky130_fd_sc_hd__dlygate4sd3_1 | 8 |
 | ux_dfrtp_1 | Q = D at rising CLK, cleared while RESET_B is low | 20 | sky130_fd_sc_hd__dfrtp_1 | 20 |
 | ux_dfrtn_1 | Q = D at falling CLK_N, cleared while RESET_B is low | 20 | sky130_fd_sc_hd__dfrtn_1 | 20 |
+| ux_clkinv_2 | Y = !A | 4 | sky130_fd_sc_hd__clkinv_2 | 4 |
+| ux_clkbuf_4 | X = A | 6 | sky130_fd_sc_hd__clkbuf_4 | 6 |
+| ux_conb_1 | HI = 1, LO = 0 | 3 | sky130_fd_sc_hd__conb_1 | 3 |
 
 The NAND4 pull-down is a four-high nfet stack (W 0.65 um) with A nearest VGND, under four parallel 1.0 um hvt pull-ups. ux_and4_2 is the same NAND4 core, mirrored, sharing its VGND and VPWR contacts with a two-finger output inverter. We aim for 7 sites for ux_and4_2 and have not met it. In 7 sites the output crossing and the inverter's gate contact could not both be reached in li1 at 0.17 um spacing. The aim stays open in signoff/pending.
 
@@ -31,7 +34,11 @@ ux_dfrtp_1 is a master-slave flop of 28 devices: a clocked-inverter input and a 
 
 ux_dfrtn_1 is the same layout from cells/dfrtp/dfrtp_core.tcl with the clock inverters' outputs landed on the other metal1 line each, so the master is open while CLK_N is high and Q takes D at its falling edge. The two flops have one footprint, the same pin places, CLK_N standing where CLK stands, and the same metal1, because both clock lines run to the left wall in both cells. block/swap/run.sh replaces the switch's four ux_dfrtn_1 by ux_dfrtp_1 in the routed database, moving CLK_N's net onto CLK, and streams a new GDS from its DEF in about 5 s (tests/swap.test.tcl). That swap is how the switch fault will plant its rising-edge enables.
 
-The other three cells of the plan (ux_clkinv_2, ux_clkbuf_4 and ux_conb_1) are not drawn yet. Each has a row in signoff/pending.
+ux_clkinv_2 has the device totals of clkinv_2, three 1.0 um hvt pfets over two 0.42 um nfets, on three gate columns joined by one poly bar. The nfet diffusion ends after the middle column.
+
+ux_clkbuf_4 is an input inverter (0.42 um nfet, 1.0 um pfet) that shares its supply contacts with a four-finger output inverter (4 x 0.42 um nfets, 4 x 1.0 um pfets), the sizes of clkbuf_4. The input gate stands 0.55 um from the first finger, so that its contact clears the internal node's drain strip and gate contact, and all of its wiring is in li1. It is the block's clock tree buffer and its clk_out driver.
+
+ux_conb_1 ties HI and LO with two transistors in place of conb_1's two poly resistors. A 0.42 um hvt pfet from VPWR drives HI with its gate on LO, and a 0.42 um nfet from VGND drives LO with its gate on HI, so no pin drives a gate and neither device carries current at rest. Its supply current is zero to ngspice's rounding, so the characteriser checks it against a bound of 1e-15 A at both gmin values and writes that bound as its leakage (char/char.tcl). It is the block's tie cell.
 
 Every drive of one function lives in cells/FUNCTION/:
 

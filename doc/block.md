@@ -13,12 +13,12 @@ The block divides clk_a by 1, 2, 4 or 8 and switches glitch-free between that cl
 
 ## Bound cells
 
-Each wrapper holds one cell named u, so a bound instance is named b_NAME.u in the flattened netlist. Where a ux cell is not drawn yet, bind_ux.v binds its hd counterpart and signoff/pending says so.
+Each wrapper holds one cell named u, so a bound instance is named b_NAME.u in the flattened netlist. bind_ux.v binds every wrapper to one of our cells.
 
-| Instance | Wrapper | ux binding today | Role |
+| Instance | Wrapper | ux binding | Role |
 |---|---|---|---|
-| b_tie | cc_conb | sky130_fd_sc_hd__conb_1 | HI ties the unused NAND4 inputs |
-| b_clk_a_inv | cc_inv | sky130_fd_sc_hd__clkinv_2 | clk_a_n for the control flops, which hd has no unreset falling-edge flop for |
+| b_tie | cc_conb | ux_conb_1 | HI ties the unused NAND4 inputs |
+| b_clk_a_inv | cc_inv | ux_clkinv_2 | clk_a_n for the control flops, which hd has no unreset falling-edge flop for |
 | b_count_0, b_count_1, b_count_2 | cc_dfrtp | ux_dfrtp_1 | 3-bit counter on rising clk_a, cleared by the clear |
 | b_div_mux | cc_mux2 | ux_clkmux2_1 | Raw clk_a at ratio 1, otherwise the counter tap (side A's clock) |
 | b_req_a, b_req_b | cc_and4 | ux_and4_2 | Request terms |
@@ -27,7 +27,7 @@ Each wrapper holds one cell named u, so a bound instance is named b_NAME.u in th
 | b_stage_b1, b_stage_b2 | cc_dfrtn | ux_dfrtn_1 | Side B's stages on falling clk_b; b2 is B's enable |
 | b_gate_a, b_gate_b | cc_nand4 | ux_nand4_1 | Gate each clock with its enable (clock on D, enable on C) |
 | b_combine | cc_nand4 | ux_nand4_1 | Second NAND of the NAND-NAND combine |
-| b_out | cc_buf | sky130_fd_sc_hd__clkbuf_4 | Drives clk_out |
+| b_out | cc_buf | ux_clkbuf_4 | Drives clk_out |
 
 The synchronisers, the held select, the quiet detection, run, the clear, the div register and the tap select for ratios 2, 4 and 8 are plain RTL that Yosys maps to hd cells. The tap select is therefore in the clock path at those ratios, and its select changes only while every tap is low.
 
@@ -80,10 +80,10 @@ The study's sweeps (sel across the clk_a edge that captures A's first request, c
 
 ## Flow
 
-`make block` runs the flow scripts in $FLOW_HOME on the sky130hd platform in build/block/ux, with a fixed seed (OR_SEED 17), our committed LEF, our tt Liberty and our GDS added, and the hd counterparts of our drawn cells marked dont_use (block/flow/config.mk). The tie cells are given on the make command line, because the platform sets them after the design configuration is read.
+`make block` runs the flow scripts in $FLOW_HOME on the sky130hd platform in build/block/ux, with a fixed seed (OR_SEED 17), our committed LEF, our tt Liberty and our GDS added, and the hd counterparts of our drawn cells marked dont_use (block/flow/config.mk). The tie cell is ux_conb_1 and is given on the make command line, because the platform sets its own after the design configuration is read.
 
 - block/flow/keep_bound.tcl connects the supplies of every bound instance and sets dont_touch on it before floorplan and before global placement, because global_connect skips a dont_touch instance and the floorplan's timing repair could otherwise resize a bound cell.
-- CTS must rewire the clock pins of bound flops and clock gates, which a dont_touch instance refuses, so block/flow/release_bound.tcl releases them for CTS alone and keep_bound.tcl keeps them again after it. The bound clock inverter stays kept, because repair_clock_inverters would replace it by one clone per register, and CTS builds trees only on clk_b and side A's clock, not on clk_a, which feeds that inverter. CTS timing repair is skipped.
+- CTS must rewire the clock pins of bound flops and clock gates, which a dont_touch instance refuses, so block/flow/release_bound.tcl releases them for CTS alone and keep_bound.tcl keeps them again after it. The bound clock inverter stays kept, because repair_clock_inverters would replace it by one clone per register, and CTS builds trees only on clk_b and side A's clock, not on clk_a, which feeds that inverter. CTS builds its trees from ux_clkbuf_4 alone, root included (`-buf_list` and `-root_buf` in CTS_ARGS), and its timing repair is skipped.
 - block/flow/clkctrl.sdc declares the two source clocks asynchronous, takes sel, rst_n and div as asynchronous inputs, and removes two kinds of path that the switch makes safe by construction: the clear's release of the stages, which have D = Q = 0 then, and the D input of each side's first stage, which is a synchroniser of the other side's state.
 - ux_dfrtp_1 and ux_dfrtn_1 have the same pins and metal1 (tests/swap.test.tcl compares their LEF), so the router's wires fit either. block/swap/run.sh makes every instance of one master again in place as another, moving each net to the pin of the same name or the one given (CLK_N=CLK for the switch's flops), writes the database and DEF, and streams the GDS with the flow's def2stream.py. The flow's KLayout tech file names its LEF files relative to the results folder, so the stream takes them from SWAP_LEFS instead. OpenROAD's swapMaster refuses masters whose pins differ in name, so the instances are made again.
 - After routing, block/check_binding.tcl reads the routed netlist and requires every b_* instance with the cell that bind_ux.v gives it, and no hd counterpart of a drawn ux cell anywhere. signoff's routed check then runs DRC and LVS on the routed GDS.
@@ -94,10 +94,10 @@ The study's sweeps (sel across the clk_a edge that captures A's first request, c
 
 | Source | Rise (ns) | Fall (ns) | Difference (ns) |
 |---|---|---|---|
-| clk_a | 1.215 | 1.222 | -0.007 |
-| clk_b | 0.959 | 0.964 | -0.005 |
+| clk_a | 1.042 | 1.118 | -0.076 |
+| clk_b | 0.858 | 0.895 | -0.036 |
 
-Both paths meet the budget. Before ux_clkmux2_1 was bound, the hd mux2_1 in the clk_a path rose in 0.26 ns and fell in 0.69 ns, and the clk_a path differed by 0.467 ns.
+Both paths meet the budget. With the hd clkbuf_4 as the tree buffer and the clk_out driver and the hd clkinv_2 and conb_1 (commit fb11337), the paths differed by -0.007 ns (clk_a, 1.215 and 1.222 ns) and -0.005 ns (clk_b). With ux_clkbuf_4 the edges arrive 0.07 to 0.17 ns earlier, and its fall is slower than its rise at light load (139 against 113 ps at 0.053 ns and 5.1 fF at tt, the point of its Verilog specify block), so the difference grew. Before ux_clkmux2_1 was bound, the hd mux2_1 in the clk_a path rose in 0.26 ns and fell in 0.69 ns, and the clk_a path differed by 0.467 ns.
 
 ## Study figures
 
