@@ -39,9 +39,9 @@ UX_COUNTERPARTS := $(foreach name,$(NAMES),$(shell awk -F'\t' '$$1 == "$(name)" 
 TIE_CELLS := "TIEHI_CELL_AND_PORT=ux_conb_1 HI" "TIELO_CELL_AND_PORT=ux_conb_1 LO"
 BLOCK_SOURCES := block/rtl/clkctrl.v block/bind_ux.v $(wildcard block/flow/*)
 
-.PHONY: all cells extracted char hd_char libs verilog datasheets block block_view swapped_view skew test unit signoff clean
+.PHONY: all cells extracted char hd_char libs verilog datasheets block block_hd block_view swapped_view skew compare test unit signoff clean
 
-all: cells char libs verilog block skew block_view
+all: cells char libs verilog block block_hd skew block_view compare
 
 cells: $(GDS)
 
@@ -110,6 +110,17 @@ $(BLOCK_UX)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(COMMITTED_LEF) lib/uxen__tt_0
 		$(TIE_CELLS) > ../ux.log 2>&1 || { tail -40 ../ux.log; exit 1; }
 	@test -f $@ || { echo "the flow wrote no $@"; exit 1; }
 
+# The hd variant: the same RTL, seed and flow settings with block/bind_hd.v,
+# and no cell of ours
+BLOCK_HD := build/block/hd/results/sky130hd/clkctrl_hd/base
+block_hd: $(BLOCK_HD)/6_final.odb
+$(BLOCK_HD)/6_final.odb: block/rtl/clkctrl.v block/bind_hd.v $(wildcard block/flow/*)
+	rm -rf build/block/hd
+	mkdir -p build/block/hd
+	cd build/block/hd && $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/flow/config.mk \
+		VARIANT=hd UX_ROOT=$(CURDIR) NUM_CORES=$(NPROC) > ../hd.log 2>&1 || { tail -40 ../hd.log; exit 1; }
+	@test -f $@ || { echo "the flow wrote no $@"; exit 1; }
+
 build/block/ux/binding.txt: $(BLOCK_UX)/6_final.odb block/check_binding.tcl cells/counterparts.tsv
 	tclsh block/check_binding.tcl $(BLOCK_UX)/6_final.v block/rtl/clkctrl.v block/bind_ux.v \
 		cells/counterparts.tsv cells > $@ || { cat $@; exit 1; }
@@ -152,6 +163,25 @@ build/block/ux/skew.txt: $(BLOCK_UX)/6_final.odb block/skew.tcl block/skew_verdi
 	@grep -q "^skew: worst" $@ || { cat $@.log; exit 1; }
 	@cat $@
 
+# The ux and hd blocks side by side: placed cell area from each routed
+# database and the arrivals at clk_out at both corners, with each variant's
+# SPEF. doc/block_compare.md is the committed copy of the report.
+COMPARE := build/block/compare
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(1).lib
+compare: $(COMPARE)/report.md
+$(COMPARE)/report.md: $(BLOCK_UX)/6_final.odb $(BLOCK_HD)/6_final.odb block/area.tcl block/skew.tcl block/skew_verdict.tcl \
+		block/compare.tcl tests/widths.tcl $(LIBS:build/%=%) $(COMMITTED_LEF)
+	@mkdir -p $(COMPARE)
+	AREA_ODB=$(BLOCK_UX)/6_final.odb openroad -no_init -exit block/area.tcl > $(COMPARE)/area_ux.txt 2>&1
+	AREA_ODB=$(BLOCK_HD)/6_final.odb openroad -no_init -exit block/area.tcl > $(COMPARE)/area_hd.txt 2>&1
+	$(foreach corner,$(CORNERS),SKEW_RESULTS=$(BLOCK_UX) SKEW_LIBS="$(call KIT_LIB,$(corner)) lib/uxen__$(corner).lib" \
+		sta -no_init -exit block/skew.tcl > $(COMPARE)/paths_ux_$(corner).txt 2>&1 || { cat $(COMPARE)/paths_ux_$(corner).txt; exit 1; }; \
+		SKEW_RESULTS=$(BLOCK_HD) SKEW_LIBS="$(call KIT_LIB,$(corner))" \
+		sta -no_init -exit block/skew.tcl > $(COMPARE)/paths_hd_$(corner).txt 2>&1 || { cat $(COMPARE)/paths_hd_$(corner).txt; exit 1; };)
+	tclsh block/compare.tcl $(COMPARE) "commit $$(git describe --always --dirty)" > $@.new
+	mv $@.new $@
+	@cat $@
+
 unit: cells
 	PYTHON_EXE=$(PYTHON_EXE) tclsh tests/run.tcl
 
@@ -159,13 +189,15 @@ signoff: cells
 	signoff run signoff/uxen.toml
 
 # The unit tests and then signoff, one after the other under -j too, each
-# with its time, and then the pulse bench's cost and each fault's time
+# with its time, and then the pulse bench's cost, each fault's time and the
+# bench's clk_a delays beside OpenSTA's (make compare must have run)
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory unit || exit 1; \
 		echo "== unit: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 		echo "== signoff: $$(( $$(date +%s) - start )) s"; \
-		tclsh block/pulse/cost.tcl build/signoff/uxen || status=1; exit $$status
+		tclsh block/pulse/cost.tcl build/signoff/uxen || status=1; \
+		tclsh block/second_timing.tcl $(COMPARE) build/signoff/uxen || status=1; exit $$status
 
 clean:
 	rm -rf build

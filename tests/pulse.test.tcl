@@ -280,3 +280,72 @@ t::fails pulse.run_all_fails_on_missing_deck "*absent*" {
     pulse_test::schedule
     bench::run_all [list [file join [t::rundir pulse_absent] absent.sp]]
 }
+
+# DELAY FROM A SOURCE CLOCK
+
+# Level of a {time_ns level} corner list at a time, joined by straight lines
+proc pulse_test::level_at {corners time} {
+    set previous [lindex $corners 0]
+    foreach corner [lrange $corners 1 end] {
+        lassign $previous t0 v0
+        lassign $corner t1 v1
+        if {$time <= $t1} {
+            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set previous $corner
+    }
+    return [lindex $corners end 1]
+}
+
+# An input square wave with 0.2 ns edges from 10 ns, period 10 ns, and the
+# output that follows it rise late and fall late, both sampled every 0.05 ns
+proc pulse_test::delayed {rise_late fall_late} {
+    variable vdd
+    set input {{0 0}}
+    set output {{0 0}}
+    for {set start 10.0} {$start < 50} {set start [expr {$start + 10}]} {
+        lappend input [list $start 0] [list [expr {$start + 0.2}] 1] [list [expr {$start + 5}] 1] [list [expr {$start + 5.2}] 0]
+        set up [expr {$start + $rise_late}]
+        set down [expr {$start + 5 + $fall_late}]
+        lappend output [list $up 0] [list [expr {$up + 0.2}] 1] [list $down 1] [list [expr {$down + 0.2}] 0]
+    }
+    set times {}
+    set a {}
+    set out {}
+    for {set k 0} {$k <= 1200} {incr k} {
+        set time [expr {$k * 0.05}]
+        lappend times [expr {$time * 1e-9}]
+        lappend a [expr {[level_at $input $time] * $vdd}]
+        lappend out [expr {[level_at $output $time] * $vdd}]
+    }
+    return [list $times $a $out]
+}
+
+proc pulse_test::delays_ns {rise_late fall_late from_ns to_ns} {
+    variable vdd
+    lassign [delayed $rise_late $fall_late] times a out
+    return [lmap value [pulse::delays $times $a $out $vdd [expr {$from_ns * 1e-9}] [expr {$to_ns * 1e-9}]] {
+        format %.3f [expr {$value * 1e9}]
+    }]
+}
+
+t::case pulse.delays_rise_shorter {
+    expr {[pulse_test::delays_ns 1.0 1.2 5 55] eq {1.000 1.200}}
+}
+t::case pulse.delays_fall_shorter {
+    expr {[pulse_test::delays_ns 1.3 0.9 5 55] eq {1.300 0.900}}
+}
+t::case pulse.delays_window_cuts_last_edge {
+    expr {[pulse_test::delays_ns 1.0 1.2 5 45.5] eq {1.000 1.200}}
+}
+t::fails pulse.delays_no_output_fall "no fall of the output follows an input fall*" {
+    pulse_test::delays_ns 1.0 1.2 5 14
+}
+t::fails pulse.delays_garbled "garbled waveform point*" {
+    lassign [pulse_test::delayed 1.0 1.2] times a out
+    pulse::delays $times [lreplace $a 3 3 nan] $out 1.8 0 1
+}
+t::fails pulse.delays_short_output "garbled waveform*" {
+    lassign [pulse_test::delayed 1.0 1.2] times a out
+    pulse::delays $times $a [lrange $out 1 end] 1.8 0 1
+}

@@ -34,4 +34,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {clk_b b_div_mux.X}
 ifeq ($(VARIANT),ux)
 export CTS_ARGS += -buf_list ux_clkbuf_4 -root_buf ux_clkbuf_4
+else
+export CTS_ARGS += -buf_list sky130_fd_sc_hd__clkbuf_4 -root_buf sky130_fd_sc_hd__clkbuf_4
 endif

@@ -27,6 +27,7 @@ namespace eval bench {
     variable reset_hold 150.0
     variable tail 150.0
     variable load 10e-15           ;# F on clk_out
+    variable delay_window {215.0 265.0}   ;# ns of segment 0 with clk_out on clk_a, before any toggle reaches it
 }
 
 # The longest a switch takes to settle, in ns. Either way sel takes two clk_a
@@ -137,10 +138,10 @@ proc bench::deck {path vdd segment} {
         [pwl sel sel $sel $vdd] [pwl rst rst_n $reset $vdd] \
         "Xdut clk_a clk_b clk_out div0 div1 rst_n sel 0 vdd ux_clkctrl" \
         [format "Cload clk_out 0 %g" $load] \
-        ".save v(clk_out)" ".options klu" \
+        ".save v(clk_out) v(clk_a)" ".options klu" \
         [format ".tran 0.2n %gn" $stop] \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" "run" \
-        "wrdata wave.txt v(clk_out)" "quit" ".endc"]
+        "wrdata wave.txt v(clk_out) v(clk_a)" "quit" ".endc"]
     spice::write $path $lines
     return $stop
 }
@@ -193,6 +194,7 @@ proc bench::main {} {
     variable half_a
     variable half_b
     variable reset_end
+    variable delay_window
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
@@ -223,6 +225,11 @@ proc bench::main {} {
         set times [measure::column $table time]
         set values [measure::column $table v(clk_out)]
         lappend each [pulse::pulses $times $values $vdd [expr {$reset_end * 1e-9}]]
+        if {$deck eq [lindex $decks 0]} {
+            lassign $delay_window from to
+            set a_delays [pulse::delays $times [measure::column $table v(clk_a)] $values $vdd \
+                [expr {$from * 1e-9}] [expr {$to * 1e-9}]]
+        }
     }
     set pulses [concat {*}$each]
     set shortest [shortest_of $each]
@@ -234,6 +241,8 @@ proc bench::main {} {
     puts [format "shortest_at_ns = %.3f" [expr {$at * 1e9}]]
     puts [format "shortest_segment = %d" $segment]
     puts [format "min_ratio = %.4f" [expr {$width / $limit}]]
+    puts [format "a_rise_ns = %.4f" [expr {[lindex $a_delays 0] * 1e9}]]
+    puts [format "a_fall_ns = %.4f" [expr {[lindex $a_delays 1] * 1e9}]]
     puts [format "simulated_ns = %.1f" $simulated]
     puts [format "seconds_per_ns = %.3f" [expr {[tcl::mathop::+ {*}$seconds] / $simulated}]]
     puts [format "wall_s = %.0f" $wall]

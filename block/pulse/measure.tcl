@@ -86,3 +86,57 @@ proc pulse::shortest {pulses} {
     }
     return $best
 }
+
+# 50% crossings of a waveform between from and to, as {time rising}
+proc pulse::crossings {times values vdd from to} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "garbled waveform: [llength $times] times and [llength $values] values"
+    }
+    set half [expr {$vdd / 2.0}]
+    set crossings {}
+    set previous_time ""
+    foreach time $times value $values {
+        if {![string is double -strict $time] || ![string is double -strict $value]
+                || [regexp -nocase {nan|inf} "$time $value"]} {
+            error "garbled waveform point \"$time $value\""
+        }
+        if {$previous_time ne "" && ($previous >= $half) != ($value >= $half)} {
+            set crossing [expr {$previous_time + ($half - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            if {$crossing >= $from && $crossing <= $to} {
+                lappend crossings [list $crossing [expr {$value >= $half}]]
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $crossings
+}
+
+# Mean delay from each 50% crossing of an input to the next crossing of
+# the same sense at a non-inverting output, within from and to, as
+# {rise fall}. Each sense needs at least one delay.
+proc pulse::delays {times input output vdd from to} {
+    set inputs [crossings $times $input $vdd $from $to]
+    set outputs [crossings $times $output $vdd $from $to]
+    set sums {0 0.0 1 0.0}
+    set counts {0 0 1 0}
+    foreach edge $inputs {
+        lassign $edge start rising
+        foreach later $outputs {
+            lassign $later time sense
+            if {$time > $start && $sense == $rising} {
+                dict set sums $rising [expr {[dict get $sums $rising] + $time - $start}]
+                dict incr counts $rising
+                break
+            }
+        }
+    }
+    set result {}
+    foreach sense {1 0} name {rise fall} {
+        if {[dict get $counts $sense] == 0} {
+            error "no $name of the output follows an input $name between $from and $to"
+        }
+        lappend result [expr {[dict get $sums $sense] / [dict get $counts $sense]}]
+    }
+    return $result
+}

@@ -1,0 +1,116 @@
+# BLOCK COMPARISON
+
+source [file join $t::root block compare.tcl]
+
+namespace eval compare_test {
+    variable cases [file join $t::root tests cases compare]
+    variable lef [file join $t::root tests cases compare cells.lef]
+}
+
+proc compare_test::case {name} {
+    variable cases
+    return [file join $cases $name]
+}
+
+# A report folder with the given area reports and path reports at every corner
+proc compare_test::folder {name ux_area hd_area ux_paths hd_paths} {
+    set dir [t::rundir compare_$name]
+    file copy [case $ux_area] [file join $dir area_ux.txt]
+    file copy [case $hd_area] [file join $dir area_hd.txt]
+    foreach corner $compare::corners {
+        file copy [case $ux_paths] [file join $dir paths_ux_$corner.txt]
+        file copy [case $hd_paths] [file join $dir paths_hd_$corner.txt]
+    }
+    return $dir
+}
+
+proc compare_test::report {dir netlists} {
+    variable lef
+    set hd_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    return [compare::report $dir "test" $netlists [dict create ux [list $lef] hd [list $lef]] \
+        [file join $t::root cells counterparts.tsv] [file join $t::root cells] $hd_lef]
+}
+
+# AREA REPORTS
+
+t::case compare.area_sum {
+    lassign [compare::read_area [compare_test::case area_small.txt]] area masters
+    expr {abs($area - 16.2656) < 1e-9 && [dict size $masters] == 2}
+}
+t::fails compare.area_disagrees_with_masters "*states 16.2656 um2 but its masters add up to 12.5120" {
+    compare::read_area [compare_test::case area_disagrees.txt]
+}
+t::fails compare.area_garbled_count "garbled count \"two\" of ux_nand4_1 in *" {
+    compare::read_area [compare_test::case area_garbled.txt]
+}
+t::fails compare.area_without_total "no area line in *" {
+    compare::read_area [compare_test::case area_no_total.txt]
+}
+t::fails compare.area_missing "no report *" {
+    compare::read_area [compare_test::case area_absent.txt]
+}
+
+# SECOND CALCULATION FROM THE NETLIST
+
+t::case compare.netlist_area_leaves_out_fill_and_taps {
+    expr {abs([compare::netlist_area [compare_test::case netlist.v] [list $compare_test::lef]] - 16.2656) < 1e-9}
+}
+t::case compare.netlist_counts_escaped_names {
+    set counts [compare::netlist_counts [compare_test::case netlist.v]]
+    expr {[dict get $counts ux_nand4_1] == 2 && [dict get $counts nokit__inv_1] == 1}
+}
+t::fails compare.netlist_master_without_lef "no LEF macro for * of *netlist.v" {
+    compare::netlist_area [compare_test::case netlist.v] [list [compare_test::case area_small.txt]]
+}
+t::fails compare.netlist_missing "no report *" {
+    compare::netlist_area [compare_test::case absent.v] [list $compare_test::lef]
+}
+
+# PATH REPORTS
+
+t::case compare.latest_is_a_rise {
+    lassign [compare::read_paths [compare_test::case paths_a_rise.txt]] worst
+    expr {$worst eq {clk_a rise 1.300}}
+}
+t::case compare.latest_is_b_fall {
+    lassign [compare::read_paths [compare_test::case paths_b_fall.txt]] worst
+    expr {$worst eq {clk_b fall 1.400}}
+}
+t::case compare.latest_tie_keeps_first {
+    expr {[compare::latest {clk_a {1.0 1.2} clk_b {1.2 0.5}}] eq {clk_a fall 1.2}}
+}
+t::fails compare.paths_without_source "no arrival from clk_b in *" {
+    compare::read_paths [compare_test::case paths_no_b.txt]
+}
+t::fails compare.paths_garbled "garbled arrival \"1.2OO\" in *" {
+    compare::read_paths [compare_test::case paths_garbled.txt]
+}
+t::fails compare.paths_missing "no report *" {
+    compare::read_paths [compare_test::case paths_absent.txt]
+}
+
+# WHOLE REPORT
+
+t::case compare.report_ux_smaller_met {
+    set dir [compare_test::folder met area_small.txt area_large.txt paths_a_rise.txt paths_b_fall.txt]
+    lassign [compare_test::report $dir [dict create ux [compare_test::case netlist.v] hd [compare_test::case netlist_hd.v]]] \
+        lines ux hd verdict misses worsts
+    expr {$verdict eq "met" && abs($ux - 16.2656) < 1e-9 && abs($hd - 20.0192) < 1e-9
+        && [dict get $worsts ss_100C_1v60 ux] == 1.3 && [dict get $worsts ss_100C_1v60 hd] == 1.4
+        && "| ux | 3 | 16.27 | 13 |" in $lines && $misses eq ""}
+}
+t::case compare.report_ux_larger_missed {
+    set dir [compare_test::folder missed area_large.txt area_small.txt paths_b_fall.txt paths_a_rise.txt]
+    lassign [compare_test::report $dir [dict create ux [compare_test::case netlist_hd.v] hd [compare_test::case netlist.v]]] \
+        lines ux hd verdict misses worsts
+    expr {$verdict eq "missed" && [dict get $worsts tt_025C_1v80 ux] == 1.4}
+}
+t::fails compare.report_second_calculation_disagrees "the ux database gives 16.2656 um2 but its netlist and LEF sizes give 20.0192" {
+    set dir [compare_test::folder disagree area_small.txt area_large.txt paths_a_rise.txt paths_b_fall.txt]
+    compare_test::report $dir [dict create ux [compare_test::case netlist_hd.v] hd [compare_test::case netlist_hd.v]]
+}
+t::fails compare.report_missing_corner "no report *paths_hd_ss_100C_1v60.txt" {
+    set dir [compare_test::folder nocorner area_small.txt area_large.txt paths_a_rise.txt paths_b_fall.txt]
+    file delete [file join $dir paths_hd_ss_100C_1v60.txt]
+    compare_test::report $dir [dict create ux [compare_test::case netlist.v] hd [compare_test::case netlist_hd.v]]
+}
