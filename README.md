@@ -136,15 +136,20 @@ tests/check_bands.py reads a written GDS with KLayout and compares its nwell, ns
 
 ## CI budget
 
-CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed for fresh clones with an empty HOME and a copy of shared/ beside them. On 8 cores they come from commit eac3d4b, the first with the pulse bench and the switch fault in CI, which took 38 min 14 s in all and ended in SIGNOFF PASS. The 2-core column still holds commit 3047a76 (`taskset -c 0,1 bash .ci/run`, nproc 2, 27 min 44 s), which ran neither the bench nor the switch fault.
+CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed for fresh clones with an empty HOME and a copy of shared/ beside them.
 
-| Step | Budget on 8 cores (min) | Measured on 8 cores (eac3d4b) | Measured on 2 cores (3047a76) |
+- Commit 79e9c15, with all nine cells, the hd block and the comparison, ran on six cores (`taskset -c 2-7`, nproc 6) while the 2-core run below held the other two. It took 44 min 5 s and ended in SIGNOFF PASS.
+- Commit eac3d4b, the first with the pulse bench and the switch fault in CI, ran on all eight cores with nothing else running and took 38 min 14 s.
+- Commit fd9a5d7 ran on two cores (`taskset -c 0,1`, nproc 2) while the six-core run above and other work held the other six cores, so its figures are slower than an idle 2-core machine would give. Its characterisation took 2,565 s, against 1,367 s for commit 3047a76 with six cells on an otherwise idle machine. That run had not finished when this table was written.
+
+| Step | Budget on 8 cores (min) | 79e9c15 on 6 cores | eac3d4b on 8 cores |
 |---|---|---|---|
-| Build and extract the cells | 4 | 9 s for the six drawn cells and the extraction of them, their hd counterparts and the kit's two flops | 9 s |
-| Characterise our cells at two corners | 10 | 735 s for the six drawn cells. The hd counterparts are characterised only under `make datasheets`. The same cells took 435 s at commit 0e1780c | 1,367 s |
-| Two block runs | 6 | 119 s for the ux block with its binding check, skew report and block view; the hd block is not built yet | 97 s, without the block view |
-| Unit tests | 2 | 127 s, of which the dly4 fault-size test characterises a patched copy at both corners | 73 s |
-| signoff run without faults, pulse bench included | 20 | 465 s before the faults. The pulse bench took 464 s, both corners side by side, each as three ngspice runs side by side: 0.401 s per simulated ns at tt (444 s wall) and 0.356 at ss (395 s wall) for 2,972.4 ns | 117 s, without the bench |
-| Faults, after the rest | 15 | 837 s for the five faults. The switch fault took 823 s, its two corners one after the other, and the other four 72 s together | 60 s, without the switch fault |
+| Build and extract the cells | 4 | 12 s for the nine drawn cells and the extraction of them, their hd counterparts and the kit's two flops | 9 s (six cells) |
+| Characterise our cells at two corners | 10 | 954 s for the nine drawn cells. The hd counterparts are characterised only under `make datasheets` | 735 s (six cells) |
+| Two block runs | 6 | 208 s for the ux and hd blocks side by side, the binding check, the skew report and the block view | 119 s (ux block only) |
+| Comparison of the two blocks | | 7 s | |
+| Unit tests | 2 | 128 s | 127 s |
+| signoff run without faults, pulse bench included | 20 | 524 s before the faults. The pulse bench took 522 s with both corners side by side, each as three ngspice runs side by side: 0.463 s per simulated ns at tt (492 s wall) and 0.420 at ss (468 s wall) for 2,972.4 ns | 465 s |
+| Faults, after the rest | 15 | 804 s for the five faults. The switch fault took 786 s, its two corners one after the other | 837 s |
 | Margin | 3 | | |
-| Total | 60 | 38 min 14 s | 27 min 44 s |
+| Total | 60 | 44 min 5 s | 38 min 14 s |

@@ -68,13 +68,24 @@ signoff/uxen.toml lists the cell, the bench and the switch fault, so CI runs the
 |---|---|---|---|---|---|---|---|
 | One run, signoff, working tree above | tt_025C_1v80 | 292 | 4.863 | | 0.973 | 0.336 | |
 | One run, signoff, working tree above | ss_100C_1v60 | 288 | 4.822 | | 0.964 | 0.296 | |
-| Three segments, by hand on signoff's tt deck header and netlist of that run | tt_025C_1v80 | 308 | 4.856 | 2 | 0.971 | 0.365 | 400 |
+| Three segments, run outside signoff on signoff's tt deck header and netlist of that run | tt_025C_1v80 | 308 | 4.856 | 2 | 0.971 | 0.365 | 400 |
 | Three segments, CI of commit eac3d4b | tt_025C_1v80 | 308 | 4.856 | 2 | 0.971 | 0.401 | 444 |
 | Three segments, CI of commit eac3d4b | ss_100C_1v60 | 302 | 4.819 | 0 | 0.964 | 0.356 | 395 |
+| Three segments, CI of commit 79e9c15 (all nine cells, six cores) | tt_025C_1v80 | 308 | 4.839 | 2 | 0.968 | 0.463 | 492 |
+| Three segments, CI of commit 79e9c15 (all nine cells, six cores) | ss_100C_1v60 | 302 | 4.803 | 2 | 0.961 | 0.420 | 468 |
 
 Both corners meet the 0.9 of switch_min_pulse, through every toggle, flip-back and the reset in mid-switch, with no runt. On the earlier 2,937 ns schedule with eight clk_b periods a slot and the SPARSE solver (block of commit 753de35), the figures were 0.973 at tt and 0.964 at ss, at 0.56 and 0.47 s per simulated ns.
 
 The switch fault (tests/faults/switch_rising_enables.patch, built by `make swapped_view`) is caught. With rising-edge enables the one-run bench gave min_ratio 0.136 at tt (a 0.68 ns pulse at 1,013.4 ns) and 0.227 at ss. In the CI run of commit eac3d4b the segments gave 0.130 at tt (a 0.65 ns pulse at 463.4 ns in segment 1) and 0.225 at ss, and the fault took 823 s with its two corners one after the other. CI took 38 min 14 s in all on 8 cores (README.md, CI budget).
+
+In segment 0, between 215 and 265 ns, clk_out follows clk_a and no toggle has reached it yet. The bench takes the mean delay from each 50% crossing of clk_a to the next crossing of clk_out in the same sense there, and prints it as a_rise_ns and a_fall_ns (pulse::delays, with unit cases). block/second_timing.tcl sets these beside OpenSTA's arrivals from clk_a in the ux block (`make compare`) after every signoff run in CI. The two disagree by far more than the 8% that the check allows, so all four figures are listed misses (tests/misses) with a row in signoff/pending. The figures below come from the bench run outside signoff on signoff's deck header and extracted netlist of the routed block of commit fd9a5d7, and the CI run of commit 79e9c15 printed the same four figures.
+
+| Corner | OpenSTA rise (ns) | Bench rise (ns) | OpenSTA fall (ns) | Bench fall (ns) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.641 | 0.840 | 0.720 | 0.849 |
+| ss_100C_1v60 | 1.042 | 1.294 | 1.118 | 1.299 |
+
+On the bench, the delays from one clk_a edge to the next vary by up to 0.1 ns (0.82 to 0.93 ns at tt), while OpenSTA gives one figure. The Magic extraction gives the nets of the clk_a path 1.7 to 3.6 times the capacitance that the flow's SPEF gives, but those totals include the li1 of the cells on each net, which our Liberty already holds, so the cause of the difference is not isolated yet. The rise less fall that the skew budget limits is -0.009 ns at tt and -0.005 ns at ss on the bench, against -0.079 and -0.076 ns in OpenSTA, both well inside 0.25 ns.
 
 The study's sweeps (sel across the clk_a edge that captures A's first request, clk_a's fall across the handover clk_b edge of a flip-back, and rst_n while each selected clock is high) run only in the RTL bench on zero-delay models. In the study only these sweeps found the first two cases every time, and only a reset during a high phase showed the third, so the extracted bench's coverage of them is listed in signoff/pending.
 
