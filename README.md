@@ -38,7 +38,7 @@ ux_clkinv_2 has the device totals of clkinv_2, three 1.0 um hvt pfets over two 0
 
 ux_clkbuf_4 is an input inverter (0.42 um nfet, 1.0 um pfet) that shares its supply contacts with a four-finger output inverter (4 x 0.42 um nfets, 4 x 1.0 um pfets), the sizes of clkbuf_4. The input gate stands 0.55 um from the first finger, so that its contact clears the internal node's drain strip and gate contact, and all of its wiring is in li1. It is the block's clock tree buffer and its clk_out driver.
 
-ux_conb_1 ties HI and LO with two transistors in place of conb_1's two poly resistors. A 0.42 um hvt pfet from VPWR drives HI with its gate on LO, and a 0.42 um nfet from VGND drives LO with its gate on HI, so no pin drives a gate and neither device carries current at rest. Its supply current is zero to ngspice's rounding, so the characteriser checks it against a bound of 1e-15 A at both gmin values and writes that bound as its leakage (char/char.tcl). It is the block's tie cell.
+ux_conb_1 ties HI and LO with two transistors in place of conb_1's two poly resistors. A 0.42 um hvt pfet from VPWR drives HI with its gate on LO, and a 0.42 um nfet from VGND drives LO with its gate on HI, so no pin drives a gate and neither device carries current at rest. Its supply current is zero to ngspice's rounding, so the characteriser checks it against a bound of 1e-15 A at both gmin values and writes that bound as its leakage (char/char.tcl). It is the block's tie cell. signoff judges it as a cell with no input. Its logic check simulates one step at each corner, in which HI must settle within 10% of VPWR and LO within 10% of VGND, as the Liberty functions and the Verilog model say, and its liberty check compares the pins and the area. Its arcs check has no arc to simulate and says so in a note. The cell therefore needs no `bench` or `reason` key, and its Verilog model has no specify block, because char/specify.tcl writes none for a cell without inputs.
 
 Every drive of one function lives in cells/FUNCTION/:
 
