@@ -165,17 +165,22 @@ build/block/ux/skew.txt: $(BLOCK_UX)/6_final.odb block/skew.tcl block/skew_verdi
 
 # The ux and hd blocks side by side: placed cell area from each routed
 # database and the arrivals at clk_out at both corners, with each variant's
-# SPEF. doc/block_compare.md is the committed copy of the report.
+# SPEF, and the ux paths simulated in ngspice with the same SPEF.
+# doc/block_compare.md is the committed copy of the report.
 COMPARE := build/block/compare
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(1).lib
 compare: $(COMPARE)/report.md
 $(COMPARE)/report.md: $(BLOCK_UX)/6_final.odb $(BLOCK_HD)/6_final.odb block/area.tcl block/skew.tcl block/skew_verdict.tcl \
-		block/compare.tcl tests/widths.tcl $(LIBS:build/%=%) $(COMMITTED_LEF)
+		block/path_dump.tcl block/path_sim.tcl block/compare.tcl tests/widths.tcl $(LIBS:build/%=%) $(COMMITTED_LEF) \
+		build/extracted/stamp
 	@mkdir -p $(COMPARE)
 	AREA_ODB=$(BLOCK_UX)/6_final.odb openroad -no_init -exit block/area.tcl > $(COMPARE)/area_ux.txt 2>&1
 	AREA_ODB=$(BLOCK_HD)/6_final.odb openroad -no_init -exit block/area.tcl > $(COMPARE)/area_hd.txt 2>&1
 	$(foreach corner,$(CORNERS),SKEW_RESULTS=$(BLOCK_UX) SKEW_LIBS="$(call KIT_LIB,$(corner)) lib/uxen__$(corner).lib" \
+		SKEW_PATHS=$(COMPARE)/paths_ux_$(corner).dump \
 		sta -no_init -exit block/skew.tcl > $(COMPARE)/paths_ux_$(corner).txt 2>&1 || { cat $(COMPARE)/paths_ux_$(corner).txt; exit 1; }; \
+		tclsh block/path_sim.tcl $(corner) $(COMPARE)/paths_ux_$(corner).dump $(BLOCK_UX)/6_final.spef \
+		$(COMPARE)/path_sim_$(corner) > $(COMPARE)/path_sim_ux_$(corner).txt || exit 1; \
 		SKEW_RESULTS=$(BLOCK_HD) SKEW_LIBS="$(call KIT_LIB,$(corner))" \
 		sta -no_init -exit block/skew.tcl > $(COMPARE)/paths_hd_$(corner).txt 2>&1 || { cat $(COMPARE)/paths_hd_$(corner).txt; exit 1; };)
 	tclsh block/compare.tcl $(COMPARE) "commit $$(git describe --always --dirty)" > $@.new

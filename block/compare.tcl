@@ -14,6 +14,7 @@ namespace eval compare {
     variable corners {tt_025C_1v80 ss_100C_1v60}
     variable sources {clk_a clk_b}
     variable tolerance 0.01        ;# um2 between the two area sums
+    variable rounding 0.0006       ;# ns: the paths reports give three decimals
 }
 
 proc compare::slurp {path} {
@@ -183,6 +184,31 @@ proc compare::latest {arrivals} {
     return $worst
 }
 
+# {source edge sta spice} of each line of a path_sim report
+# (block/path_sim.tcl), for both sources and both edges
+proc compare::read_path_sim {path} {
+    variable sources
+    set rows {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^path_sim: (clk_\w+) (rise|fall) sta (\S+) spice (\S+)$} $line -> source edge sta spice]} {
+            if {[number $sta arrival $path] <= 0 || [number $spice delay $path] <= 0} {
+                error "a delay in \"$line\" of $path is not positive"
+            }
+            lappend rows [list $source $edge $sta $spice]
+        } elseif {[string match path_sim:* $line]} {
+            error "garbled line \"$line\" in $path"
+        }
+    }
+    foreach source $sources {
+        foreach edge {rise fall} {
+            if {[llength [lsearch -all -inline -glob $rows [list $source $edge *]]] != 1} {
+                error "no single $source $edge line in $path"
+            }
+        }
+    }
+    return $rows
+}
+
 # WIDTHS
 
 # Our cells wider than their hd counterparts, as text lines
@@ -226,9 +252,10 @@ proc compare::report {dir provenance netlists lefs counterparts cell_root hd_lef
     lappend lines "" [format "The ux block's placed cell area is %.1f%% of the hd block's, so the target of a smaller ux block is %s." \
         [expr {100.0 * $ux_area / $hd_area}] $verdict] ""
 
-    lappend lines "The paths are timed by OpenSTA with each variant's extracted parasitics (6_final.spef) and the kit's Liberty, with ours added for ux, by block/skew.tcl: the divider is bypassed and one side is enabled at a time, and the arrival at clk_out is taken from an ideal edge at each source. The worst path is the latest of the four arrivals. After signoff, `make test` sets the ux arrivals from clk_a beside the delays that the pulse bench measures on signoff's Magic extraction of the same block (block/second_timing.tcl)." ""
+    lappend lines "The paths are timed by OpenSTA with each variant's extracted parasitics (6_final.spef) and the kit's Liberty, with ours added for ux, by block/skew.tcl: the divider is bypassed and one side is enabled at a time, each source has an edge of 0.06 ns from 20 to 80%, clk_out carries 10 fF (the pulse bench's source edges and load), and the arrival at clk_out is taken from the source's edge. The worst path is the latest of the four arrivals." ""
     lappend lines "| Corner | Variant | clk_a rise (ns) | clk_a fall (ns) | clk_b rise (ns) | clk_b fall (ns) | Worst path |" "|---|---|---|---|---|---|---|"
     set worsts {}
+    set sta_arrivals {}
     foreach corner $corners {
         foreach variant $variants {
             lassign [read_paths [file join $dir paths_${variant}_$corner.txt]] worst arrivals
@@ -238,6 +265,25 @@ proc compare::report {dir provenance netlists lefs counterparts cell_root hd_lef
             lappend lines [format "| %s | %s | %.3f | %.3f | %.3f | %.3f | %.3f ns, %s %s |" \
                 $corner $variant $a_rise $a_fall $b_rise $b_fall $value $source $edge]
             dict set worsts $corner $variant $value
+            if {$variant eq "ux"} {
+                dict set sta_arrivals $corner $arrivals
+            }
+        }
+    }
+    lappend lines ""
+
+    lappend lines "The second calculation of the ux arrivals: block/path_sim.tcl simulates each of the four paths in ngspice, as its cells' extracted netlists (the netlists they were characterised from) with the same SPEF's capacitance on each path net, every other cell on those nets as a load, the case analysis's levels on the side inputs, and the same source edge and load. After signoff, `make test` checks each against OpenSTA's arrival (block/second_timing.tcl), and also sets the arrivals from clk_a beside the delays that the pulse bench measures on signoff's Magic extraction of the whole block." ""
+    lappend lines "| Corner | Path | OpenSTA (ns) | ngspice (ns) | Difference |" "|---|---|---|---|---|"
+    foreach corner $corners {
+        set path [file join $dir path_sim_ux_$corner.txt]
+        foreach row [read_path_sim $path] {
+            lassign $row source edge sta spice
+            set reported [lindex [dict get $sta_arrivals $corner $source] [expr {$edge eq "rise" ? 0 : 1}]]
+            if {abs($reported - $sta) > $compare::rounding} {
+                error "$path gives OpenSTA's $source $edge as $sta ns, the paths report as $reported ns"
+            }
+            lappend lines [format "| %s | %s %s | %.3f | %.3f | %+.1f%% |" $corner $source $edge $reported $spice \
+                [expr {100.0 * ($spice / $sta - 1.0)}]]
         }
     }
     lappend lines ""

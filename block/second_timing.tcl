@@ -1,8 +1,14 @@
 # Usage: tclsh block/second_timing.tcl COMPARE_DIR SIGNOFF_DIR
-# Sets OpenSTA's arrival at clk_out from clk_a in the ux block (the paths
-# reports of `make compare`) beside the delay that the pulse bench measures
-# on the extracted block at the same corner, for rise and fall. Each must
-# agree within the tolerance, and a missing figure fails.
+# Sets OpenSTA's arrivals at clk_out in the ux block (the paths reports of
+# `make compare`) beside two other calculations, each of which must agree
+# within the tolerance:
+#   - the ngspice runs of block/path_sim.tcl on the same paths with the same
+#     SPEF (path_sim_ux_CORNER.txt of `make compare`), all four paths, named
+#     second_timing.path.CORNER.SOURCE.EDGE;
+#   - the clk_a delays that the pulse bench measures on signoff's Magic
+#     extraction of the whole block, named second_timing.CORNER.EDGE.
+# A missing figure fails; a row past the tolerance fails unless it is listed
+# in tests/misses, and a listed row within it fails too.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here compare.tcl]
@@ -12,8 +18,9 @@ namespace eval second {
     variable tolerance 0.08        ;# tight enough that a swapped edge at tt fails
 }
 
-# {corner edge sta bench ratio} for both edges of one corner
-proc second::rows {compare_dir signoff_dir corner} {
+# Rows as {name text sta other}: OpenSTA's clk_a arrivals beside the pulse
+# bench's delays at one corner
+proc second::bench_rows {compare_dir signoff_dir corner} {
     lassign [compare::read_paths [file join $compare_dir paths_ux_$corner.txt]] - arrivals
     lassign [dict get $arrivals clk_a] sta_rise sta_fall
     set figures [cost::figures [file join $signoff_dir spec pulse $corner command.log]]
@@ -26,22 +33,36 @@ proc second::rows {compare_dir signoff_dir corner} {
         if {$bench <= 0 || $sta <= 0} {
             error "a $edge delay at $corner is not positive: OpenSTA $sta ns, bench $bench ns"
         }
-        lappend rows [list $corner $edge $sta $bench [expr {$bench / $sta}]]
+        lappend rows [list second_timing.$corner.$edge \
+            [format "clk_a to clk_out %s at %s: OpenSTA %.3f ns, pulse bench %.3f ns" $edge $corner $sta $bench] \
+            $sta $bench]
     }
     return $rows
 }
 
-# Rows whose ratio lies past the tolerance, as text
-proc second::misses {rows} {
-    variable tolerance
-    set misses {}
-    foreach row $rows {
-        lassign $row corner edge sta bench ratio
-        if {abs($ratio - 1.0) > $tolerance} {
-            lappend misses [format "clk_a %s at %s: OpenSTA %.3f ns, bench %.3f ns" $edge $corner $sta $bench]
+# Rows of the path simulations at one corner; each must repeat the paths
+# report's arrival
+proc second::path_rows {compare_dir corner} {
+    lassign [compare::read_paths [file join $compare_dir paths_ux_$corner.txt]] - arrivals
+    set path [file join $compare_dir path_sim_ux_$corner.txt]
+    set rows {}
+    foreach row [compare::read_path_sim $path] {
+        lassign $row source edge sta spice
+        set reported [lindex [dict get $arrivals $source] [expr {$edge eq "rise" ? 0 : 1}]]
+        if {abs($reported - $sta) > $compare::rounding} {
+            error "$path gives OpenSTA's $source $edge as $sta ns, the paths report as $reported ns"
         }
+        lappend rows [list second_timing.path.$corner.$source.$edge \
+            [format "%s to clk_out %s at %s: OpenSTA %.3f ns, path simulation %.3f ns" $source $edge $corner $sta $spice] \
+            $sta $spice]
     }
-    return $misses
+    return $rows
+}
+
+proc second::past {row} {
+    variable tolerance
+    lassign $row - - sta other
+    return [expr {abs($other / $sta - 1.0) > $tolerance}]
 }
 
 # Names listed in a misses file (tests/misses), one a line before a tab
@@ -61,23 +82,25 @@ proc second::listed {path} {
     return $names
 }
 
-# {name verdict text} of each row, named second_timing.CORNER.EDGE: ok,
-# miss (listed and past the tolerance) or fail (past it unlisted, or listed
-# and within it)
+# {name verdict text} of each row: ok, miss (listed and past the tolerance)
+# or fail (past it unlisted, or listed and within it)
 proc second::verdicts {rows listed} {
     variable tolerance
     set verdicts {}
     foreach row $rows {
-        lassign $row corner edge sta bench ratio
-        set name second_timing.$corner.$edge
-        set past [expr {abs($ratio - 1.0) > $tolerance}]
-        set text [format "clk_a to clk_out %s at %s: OpenSTA %.3f ns, pulse bench %.3f ns (%+.1f%%)" \
-            $edge $corner $sta $bench [expr {100.0 * ($ratio - 1.0)}]]
+        lassign $row name text sta other
+        set past [past $row]
+        set text [format "%s (%+.1f%%)" $text [expr {100.0 * ($other / $sta - 1.0)}]]
         set listed_here [expr {$name in $listed}]
         if {$past && $listed_here} {
             set verdict miss
-        } elseif {$past || $listed_here} {
+            append text ", listed in tests/misses"
+        } elseif {$past} {
             set verdict fail
+            append text [format ", past the tolerance of %g%% and not listed in tests/misses" [expr {100 * $tolerance}]]
+        } elseif {$listed_here} {
+            set verdict fail
+            append text [format ", within the tolerance of %g%% but listed in tests/misses" [expr {100 * $tolerance}]]
         } else {
             set verdict ok
         }
@@ -91,10 +114,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh block/second_timing.tcl COMPARE_DIR SIGNOFF_DIR"
         exit 2
     }
+    lassign $argv compare_dir signoff_dir
     if {[catch {
         set rows {}
         foreach corner $compare::corners {
-            lappend rows {*}[second::rows {*}$argv $corner]
+            lappend rows {*}[second::path_rows $compare_dir $corner]
+            lappend rows {*}[second::bench_rows $compare_dir $signoff_dir $corner]
         }
         set verdicts [second::verdicts $rows [second::listed [file join [file dirname $here] tests misses]]]
     } err]} {
@@ -106,10 +131,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         lassign $item name verdict text
         switch -- $verdict {
             ok { puts "== $text" }
-            miss { puts "== MISS $text, listed in tests/misses" }
+            miss { puts "== MISS $text" }
             fail {
                 incr failed
-                puts "== FAIL $text, against a tolerance of [expr {100 * $second::tolerance}]%, listed in tests/misses: [expr {$name in [second::listed [file join [file dirname $here] tests misses]] ? "yes" : "no"}]"
+                puts "== FAIL $text"
             }
         }
     }

@@ -12,7 +12,9 @@ proc compare_test::case {name} {
     return [file join $cases $name]
 }
 
-# A report folder with the given area reports and path reports at every corner
+# A report folder with the given area reports and path reports at every
+# corner, and the path simulation report that goes with the ux paths report
+# (paths_X.txt with path_sim_X.txt)
 proc compare_test::folder {name ux_area hd_area ux_paths hd_paths} {
     set dir [t::rundir compare_$name]
     file copy [case $ux_area] [file join $dir area_ux.txt]
@@ -20,6 +22,7 @@ proc compare_test::folder {name ux_area hd_area ux_paths hd_paths} {
     foreach corner $compare::corners {
         file copy [case $ux_paths] [file join $dir paths_ux_$corner.txt]
         file copy [case $hd_paths] [file join $dir paths_hd_$corner.txt]
+        file copy [case [string map {paths_ path_sim_} $ux_paths]] [file join $dir path_sim_ux_$corner.txt]
     }
     return $dir
 }
@@ -108,6 +111,43 @@ t::case compare.report_ux_larger_missed {
 t::fails compare.report_second_calculation_disagrees "the ux database gives 16.2656 um2 but its netlist and LEF sizes give 20.0192" {
     set dir [compare_test::folder disagree area_small.txt area_large.txt paths_a_rise.txt paths_b_fall.txt]
     compare_test::report $dir [dict create ux [compare_test::case netlist_hd.v] hd [compare_test::case netlist_hd.v]]
+}
+t::case compare.report_path_sim_rows {
+    set dir [compare_test::folder path_sim area_small.txt area_large.txt paths_a_rise.txt paths_b_fall.txt]
+    lassign [compare_test::report $dir [dict create ux [compare_test::case netlist.v] hd [compare_test::case netlist_hd.v]]] lines
+    expr {"| tt_025C_1v80 | clk_a rise | 1.300 | 1.320 | +1.5% |" in $lines
+        && "| ss_100C_1v60 | clk_b fall | 0.950 | 0.940 | -1.1% |" in $lines}
+}
+t::fails compare.report_path_sim_other_arrival "*path_sim_ux_tt_025C_1v80.txt gives OpenSTA's clk_a rise as 1.2000 ns, the paths report as 1.300 ns" {
+    set dir [compare_test::folder path_sim_other area_small.txt area_large.txt paths_a_rise.txt paths_b_fall.txt]
+    file copy -force [compare_test::case path_sim_b_fall.txt] [file join $dir path_sim_ux_tt_025C_1v80.txt]
+    compare_test::report $dir [dict create ux [compare_test::case netlist.v] hd [compare_test::case netlist_hd.v]]
+}
+t::fails compare.report_path_sim_missing "no report *path_sim_ux_ss_100C_1v60.txt" {
+    set dir [compare_test::folder path_sim_missing area_small.txt area_large.txt paths_a_rise.txt paths_b_fall.txt]
+    file delete [file join $dir path_sim_ux_ss_100C_1v60.txt]
+    compare_test::report $dir [dict create ux [compare_test::case netlist.v] hd [compare_test::case netlist_hd.v]]
+}
+t::fails compare.path_sim_garbled "garbled line \"path_sim: clk_a rise sta 1.3 spice\" in *" {
+    set path [file join [t::rundir compare_path_sim_garbled] path_sim.txt]
+    set fh [open $path w]
+    puts $fh "path_sim: clk_a rise sta 1.3 spice"
+    close $fh
+    compare::read_path_sim $path
+}
+t::fails compare.path_sim_row_missing "no single clk_b fall line in *" {
+    set path [file join [t::rundir compare_path_sim_short] path_sim.txt]
+    set fh [open $path w]
+    puts $fh "path_sim: clk_a rise sta 1.3 spice 1.3\npath_sim: clk_a fall sta 1.2 spice 1.2\npath_sim: clk_b rise sta 0.9 spice 0.9"
+    close $fh
+    compare::read_path_sim $path
+}
+t::fails compare.path_sim_not_positive "a delay in *is not positive" {
+    set path [file join [t::rundir compare_path_sim_zero] path_sim.txt]
+    set fh [open $path w]
+    puts $fh "path_sim: clk_a rise sta 1.3 spice 0"
+    close $fh
+    compare::read_path_sim $path
 }
 t::fails compare.report_missing_corner "no report *paths_hd_ss_100C_1v60.txt" {
     set dir [compare_test::folder nocorner area_small.txt area_large.txt paths_a_rise.txt paths_b_fall.txt]

@@ -341,6 +341,14 @@ t::case pulse.delays_window_cuts_last_edge {
 t::fails pulse.delays_no_output_fall "no fall of the output follows an input fall*" {
     pulse_test::delays_ns 1.0 1.2 5 14
 }
+t::fails pulse.delays_output_not_started "no output crossing follows the input's rise at 10.100 ns before its next edge" {
+    lassign [pulse_test::delayed 1.0 1.2] times a out
+    set late {}
+    foreach time $times value $out {
+        lappend late [expr {$time < 30e-9 ? 0.0 : $value}]
+    }
+    pulse::delays $times $a $late 1.8 5e-9 55e-9
+}
 t::fails pulse.delays_garbled "garbled waveform point*" {
     lassign [pulse_test::delayed 1.0 1.2] times a out
     pulse::delays $times [lreplace $a 3 3 nan] $out 1.8 0 1
@@ -348,4 +356,22 @@ t::fails pulse.delays_garbled "garbled waveform point*" {
 t::fails pulse.delays_short_output "garbled waveform*" {
     lassign [pulse_test::delayed 1.0 1.2] times a out
     pulse::delays $times $a [lrange $out 1 end] 1.8 0 1
+}
+
+# OpenSTA's paths (block/skew.tcl) are timed with the bench's load and
+# source edges: 10 fF and 0.1 ns from 0 to 100%, which is 0.06 ns from 20
+# to 80%
+t::case pulse.skew_conditions_match_bench {
+    set fh [open [file join $t::root block skew.tcl]]
+    set text [read $fh]
+    close $fh
+    if {![regexp {\nset load (\S+)} $text -> load] || ![regexp {\nset transition (\S+)} $text -> transition]} {
+        error "no load or transition in block/skew.tcl"
+    }
+    expr {abs($load * 1e-12 - $::bench::load) < 1e-18 && abs($transition - 0.6 * $::bench::edge) < 1e-9}
+}
+t::case pulse.delay_segment_on_a {
+    lassign [bench::delay_segment] sel reset stop
+    lassign $bench::delay_window from to
+    expr {$sel eq {{0 0}} && [lindex $reset end 1] == 1 && [lindex $reset end 0] < $from && $to < $stop}
 }

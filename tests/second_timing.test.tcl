@@ -23,9 +23,16 @@ proc second_test::folders {name bench} {
     return [list [file join $dir compare] [file join $dir signoff]]
 }
 
+# Texts of the bench rows past the tolerance at tt
 proc second_test::misses {name bench} {
     lassign [folders $name $bench] compare signoff
-    return [second::misses [second::rows $compare $signoff tt_025C_1v80]]
+    set misses {}
+    foreach row [second::bench_rows $compare $signoff tt_025C_1v80] {
+        if {[second::past $row]} {
+            lappend misses [lindex $row 1]
+        }
+    }
+    return $misses
 }
 
 t::case second.agree_within_tolerance {
@@ -33,11 +40,11 @@ t::case second.agree_within_tolerance {
 }
 t::case second.bench_rise_past_tolerance {
     set misses [second_test::misses rise_high "a_rise_ns = 1.0810\na_fall_ns = 1.1000\n"]
-    expr {[llength $misses] == 1 && [string match "clk_a rise at tt_025C_1v80*" [lindex $misses 0]]}
+    expr {[llength $misses] == 1 && [string match "clk_a to clk_out rise at tt_025C_1v80*" [lindex $misses 0]]}
 }
 t::case second.bench_fall_under_tolerance {
     set misses [second_test::misses fall_low "a_rise_ns = 1.0000\na_fall_ns = 1.0110\n"]
-    expr {[llength $misses] == 1 && [string match "clk_a fall at tt_025C_1v80*" [lindex $misses 0]]}
+    expr {[llength $misses] == 1 && [string match "clk_a to clk_out fall at tt_025C_1v80*" [lindex $misses 0]]}
 }
 t::case second.swapped_edges_caught {
     expr {[llength [second_test::misses swapped "a_rise_ns = 1.1000\na_fall_ns = 1.0000\n"]] == 2}
@@ -51,27 +58,62 @@ t::fails second.bench_zero "a rise delay at tt_025C_1v80 is not positive*" {
 t::fails second.no_paths_report "no report *" {
     lassign [second_test::folders nopaths "a_rise_ns = 1.0\na_fall_ns = 1.1\n"] compare signoff
     file delete [file join $compare paths_ux_tt_025C_1v80.txt]
-    second::rows $compare $signoff tt_025C_1v80
+    second::bench_rows $compare $signoff tt_025C_1v80
 }
 t::fails second.no_bench_output "no bench output *" {
     lassign [second_test::folders nobench "a_rise_ns = 1.0\na_fall_ns = 1.1\n"] compare signoff
     file delete [file join $signoff spec pulse tt_025C_1v80 command.log]
-    second::rows $compare $signoff tt_025C_1v80
+    second::bench_rows $compare $signoff tt_025C_1v80
+}
+
+# PATH SIMULATIONS
+
+# The folders above with a path simulation report at tt
+proc second_test::path_rows {name text} {
+    lassign [folders $name "a_rise_ns = 1.0\na_fall_ns = 1.1\n"] compare signoff
+    write [file join $compare path_sim_ux_tt_025C_1v80.txt] $text
+    return [second::path_rows $compare tt_025C_1v80]
+}
+proc second_test::path_text {a_rise a_fall} {
+    return "path_sim: clk_a rise sta 1.0000 spice $a_rise\npath_sim: clk_a fall sta 1.1000 spice $a_fall\npath_sim: clk_b rise sta 0.8000 spice 0.8000\npath_sim: clk_b fall sta 0.8500 spice 0.8500\n"
+}
+t::case second.path_rows_named {
+    set rows [second_test::path_rows named [second_test::path_text 1.0 1.1]]
+    expr {[lmap row $rows {lindex $row 0}] eq {second_timing.path.tt_025C_1v80.clk_a.rise second_timing.path.tt_025C_1v80.clk_a.fall second_timing.path.tt_025C_1v80.clk_b.rise second_timing.path.tt_025C_1v80.clk_b.fall}}
+}
+t::case second.path_just_within {
+    set rows [second_test::path_rows within [second_test::path_text 1.0799 1.0121]]
+    expr {[lmap row $rows {second::past $row}] eq {0 0 0 0}}
+}
+t::case second.path_just_past_both_senses {
+    set rows [second_test::path_rows past [second_test::path_text 1.0801 1.0119]]
+    expr {[lmap row $rows {second::past $row}] eq {1 1 0 0}}
+}
+t::case second.path_swapped_edges_caught {
+    set rows [second_test::path_rows swapped [second_test::path_text 1.1 1.0]]
+    expr {[lmap row $rows {second::past $row}] eq {1 1 0 0}}
+}
+t::fails second.path_other_arrival "*gives OpenSTA's clk_a rise as 1.2000 ns, the paths report as 1.000 ns" {
+    second_test::path_rows other [string map {"rise sta 1.0000" "rise sta 1.2000"} [second_test::path_text 1.0 1.1]]
+}
+t::fails second.path_report_missing "no report *path_sim_ux_ss_100C_1v60.txt" {
+    lassign [second_test::folders nopathsim "a_rise_ns = 1.0\na_fall_ns = 1.1\n"] compare signoff
+    second::path_rows $compare ss_100C_1v60
 }
 
 # LISTED MISSES
 
 t::case second.verdict_listed_miss {
-    set rows {{tt_025C_1v80 rise 0.641 0.840 1.31} {tt_025C_1v80 fall 0.720 0.740 1.028}}
+    set rows {{second_timing.tt_025C_1v80.rise a 0.641 0.840} {second_timing.tt_025C_1v80.fall b 0.720 0.740}}
     set verdicts [second::verdicts $rows {second_timing.tt_025C_1v80.rise}]
     expr {[lmap item $verdicts {lindex $item 1}] eq {miss ok}}
 }
 t::case second.verdict_unlisted_miss_fails {
-    set rows {{ss_100C_1v60 fall 1.118 1.300 1.163}}
+    set rows {{second_timing.ss_100C_1v60.fall a 1.118 1.300}}
     expr {[lindex [second::verdicts $rows {}] 0 1] eq "fail"}
 }
 t::case second.verdict_listed_pass_fails {
-    set rows {{ss_100C_1v60 rise 1.042 1.050 1.008}}
+    set rows {{second_timing.ss_100C_1v60.rise a 1.042 1.050}}
     expr {[lindex [second::verdicts $rows {second_timing.ss_100C_1v60.rise}] 0 1] eq "fail"}
 }
 t::fails second.listed_file_missing "cannot read *" {

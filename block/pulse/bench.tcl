@@ -3,7 +3,9 @@
 # The bench's schedule is cut into three segments that each start from
 # reset and run as separate ngspice processes side by side, one thread each:
 # toggles 0 to 7, toggles 8 to 15, and the flip-backs with the reset in
-# mid-switch. `tclsh block/pulse/bench.tcl run DECK` runs one of them.
+# mid-switch. A fourth run beside them, with smaller time steps, measures
+# the clk_a to clk_out delays. `tclsh block/pulse/bench.tcl run DECK` runs
+# one of them.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -27,7 +29,16 @@ namespace eval bench {
     variable reset_hold 150.0
     variable tail 150.0
     variable load 10e-15           ;# F on clk_out
-    variable delay_window {215.0 265.0}   ;# ns of segment 0 with clk_out on clk_a, before any toggle reaches it
+    # The delay run: released from reset at delay_release, with clk_out on
+    # clk_a 54 to 83 ns later in the runs so far, and the delays taken over
+    # delay_window, which holds four rises and four falls of clk_a. It runs
+    # with the characteriser's trtol of 1, because the pulse segments'
+    # settings let the step grow to about 0.1 ns through an edge
+    # (doc/block.md).
+    variable delay_release 10.0    ;# ns
+    variable delay_window {100.0 140.0}   ;# ns
+    variable delay_stop 141.0      ;# ns
+    variable delay_options "trtol=1"
 }
 
 # The longest a switch takes to settle, in ns. Either way sel takes two clk_a
@@ -122,7 +133,7 @@ proc bench::pwl {name node points vdd} {
 # two solvers gave the same pulses within 0.12 ps and KLU took two thirds of
 # the time (doc/block.md). The step stays at most 0.2 ns: a larger one moved
 # pulse widths by up to 76 ps.
-proc bench::deck {path vdd segment} {
+proc bench::deck {path vdd segment {options ""}} {
     variable half_a
     variable half_b
     variable edge
@@ -138,12 +149,19 @@ proc bench::deck {path vdd segment} {
         [pwl sel sel $sel $vdd] [pwl rst rst_n $reset $vdd] \
         "Xdut clk_a clk_b clk_out div0 div1 rst_n sel 0 vdd ux_clkctrl" \
         [format "Cload clk_out 0 %g" $load] \
-        ".save v(clk_out) v(clk_a)" ".options klu" \
+        ".save v(clk_out) v(clk_a)" [string trim ".options klu $options"] \
         [format ".tran 0.2n %gn" $stop] \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9" "run" \
         "wrdata wave.txt v(clk_out) v(clk_a)" "quit" ".endc"]
     spice::write $path $lines
     return $stop
+}
+
+# The delay run's segment: on A throughout, released from reset early
+proc bench::delay_segment {} {
+    variable delay_release
+    variable delay_stop
+    return [list {{0 0}} [list {0 0} [list $delay_release 1]] $delay_stop]
 }
 
 # The shortest pulse of all segments as {width at level segment}, the
@@ -195,6 +213,7 @@ proc bench::main {} {
     variable half_b
     variable reset_end
     variable delay_window
+    variable delay_options
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
@@ -213,9 +232,16 @@ proc bench::main {} {
         lappend decks $deck
         incr n
     }
+    set dir [file join $::env(SIGNOFF_DIR) delays]
+    file mkdir $dir
+    spice::write_init $dir
+    set delay_deck [file join $dir delays.sp]
+    deck $delay_deck $vdd [delay_segment] $delay_options
     set started [clock milliseconds]
-    set seconds [run_all $decks]
+    set seconds [run_all [concat $decks [list $delay_deck]]]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    set delay_seconds [lindex $seconds end]
+    set seconds [lrange $seconds 0 end-1]
 
     # In each segment the first full clock after reset starts at its first
     # rise past the release
@@ -225,12 +251,11 @@ proc bench::main {} {
         set times [measure::column $table time]
         set values [measure::column $table v(clk_out)]
         lappend each [pulse::pulses $times $values $vdd [expr {$reset_end * 1e-9}]]
-        if {$deck eq [lindex $decks 0]} {
-            lassign $delay_window from to
-            set a_delays [pulse::delays $times [measure::column $table v(clk_a)] $values $vdd \
-                [expr {$from * 1e-9}] [expr {$to * 1e-9}]]
-        }
     }
+    set table [measure::read_table [file join $dir wave.txt]]
+    lassign $delay_window from to
+    set a_delays [pulse::delays [measure::column $table time] [measure::column $table v(clk_a)] \
+        [measure::column $table v(clk_out)] $vdd [expr {$from * 1e-9}] [expr {$to * 1e-9}]]
     set pulses [concat {*}$each]
     set shortest [shortest_of $each]
     lassign $shortest width at level segment
@@ -245,6 +270,7 @@ proc bench::main {} {
     puts [format "a_fall_ns = %.4f" [expr {[lindex $a_delays 1] * 1e9}]]
     puts [format "simulated_ns = %.1f" $simulated]
     puts [format "seconds_per_ns = %.3f" [expr {[tcl::mathop::+ {*}$seconds] / $simulated}]]
+    puts [format "delay_seconds = %.1f" $delay_seconds]
     puts [format "wall_s = %.0f" $wall]
 }
 

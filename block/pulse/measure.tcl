@@ -114,17 +114,26 @@ proc pulse::crossings {times values vdd from to} {
 
 # Mean delay from each 50% crossing of an input to the next crossing of
 # the same sense at a non-inverting output, within from and to, as
-# {rise fall}. Each sense needs at least one delay.
+# {rise fall}. Each sense needs at least one delay, and each output
+# crossing must come before the input's next crossing: an output that has
+# not started, or lags by more than half a period, fails rather than
+# giving a delay of a whole period.
 proc pulse::delays {times input output vdd from to} {
     set inputs [crossings $times $input $vdd $from $to]
     set outputs [crossings $times $output $vdd $from $to]
     set sums {0 0.0 1 0.0}
     set counts {0 0 1 0}
+    set index 0
     foreach edge $inputs {
         lassign $edge start rising
+        set next [lindex $inputs [incr index] 0]
         foreach later $outputs {
             lassign $later time sense
             if {$time > $start && $sense == $rising} {
+                if {$next ne "" && $time > $next} {
+                    error [format "no output crossing follows the input's %s at %.3f ns before its next edge" \
+                        [expr {$rising ? "rise" : "fall"}] [expr {$start * 1e9}]]
+                }
                 dict set sums $rising [expr {[dict get $sums $rising] + $time - $start}]
                 dict incr counts $rising
                 break

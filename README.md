@@ -81,11 +81,11 @@ make test
 
 `make datasheets` characterises the hd counterparts and the kit's two flops on the same bench, and then writes doc/datasheets/CELL.md with a layout picture and doc/hd_reference.md. The pages are committed and are not rebuilt in CI, so the hd cells are not characterised there.
 
-`make block_hd` builds the same block from hd cells alone, through block/bind_hd.v, with the same seed and flow settings in build/block/hd. `make compare` sets the two routed blocks side by side (block/compare.tcl): the placed cell area without fill and taps, read from each database by block/area.tcl and checked against the sum of the instances' LEF sizes in each routed netlist, and the arrivals at clk_out from each source clock at both corners, timed by OpenSTA with each variant's SPEF. It prints the cells of ours that are wider than their hd counterparts. CI prints its report, and doc/block_compare.md is the committed copy.
+`make block_hd` builds the same block from hd cells alone, through block/bind_hd.v, with the same seed and flow settings in build/block/hd. `make compare` sets the two routed blocks side by side (block/compare.tcl): the placed cell area without fill and taps, read from each database by block/area.tcl and checked against the sum of the instances' LEF sizes in each routed netlist, and the arrivals at clk_out from each source clock at both corners, timed by OpenSTA with each variant's SPEF, 10 fF on clk_out and 0.06 ns source edges. The ux arrivals are simulated a second time in ngspice along the same paths with the same SPEF (block/path_sim.tcl). It prints the cells of ours that are wider than their hd counterparts. CI prints its report, and doc/block_compare.md is the committed copy.
 
 `make block_view` writes build/block/ux/ux_clkctrl.gds and .cdl, the routed block as a cell of its own. signoff/uxen.toml lists that cell with its pulse bench (block/pulse/bench.tcl) and the switch fault, so signoff extracts the routed block, simulates the bench on it at both corners and plants the fault on every CI run (doc/block.md).
 
-`make test` runs the unit tests (`tclsh tests/run.tcl`, which closes with a line of the form "N passed, N failed") and then `signoff run signoff/uxen.toml`, one after the other, and prints the time of each. It then prints the pulse bench's min_ratio, cost in seconds per simulated ns and wall time at each corner, and each fault's time, from signoff's run folder (block/pulse/cost.tcl). Last, block/second_timing.tcl sets the delay from clk_a to clk_out that the pulse bench measures on the extracted block beside OpenSTA's arrival from `make compare`, for each edge at both corners, and fails if the two differ by more than 8%. A single test file can be run by name, for example `tclsh tests/run.tcl bands`.
+`make test` runs the unit tests (`tclsh tests/run.tcl`, which closes with a line of the form "N passed, N failed") and then `signoff run signoff/uxen.toml`, one after the other, and prints the time of each. It then prints the pulse bench's min_ratio, cost in seconds per simulated ns and wall time at each corner, and each fault's time, from signoff's run folder (block/pulse/cost.tcl). Last, block/second_timing.tcl sets OpenSTA's arrivals at clk_out from `make compare` beside two other calculations and fails where one differs by more than 8% and is not a listed miss: the ngspice runs of the same paths with the same SPEF that `make compare` makes (block/path_sim.tcl), and the delays from clk_a to clk_out that the pulse bench measures on signoff's extraction of the whole block. A single test file can be run by name, for example `tclsh tests/run.tcl bands`.
 
 CI runs .ci/run. It installs whatever tool is missing, prints the open items of signoff/pending, calls make for the build and then `make test`, exactly as above. It also prints the width list from `tclsh tests/widths.tcl`, and the time of each step. CI passes on SIGNOFF PASS or SIGNOFF OPEN and fails on any other verdict.
 

@@ -78,14 +78,30 @@ Both corners meet the 0.9 of switch_min_pulse, through every toggle, flip-back a
 
 The switch fault (tests/faults/switch_rising_enables.patch, built by `make swapped_view`) is caught. With rising-edge enables the one-run bench gave min_ratio 0.136 at tt (a 0.68 ns pulse at 1,013.4 ns) and 0.227 at ss. In the CI run of commit eac3d4b the segments gave 0.130 at tt (a 0.65 ns pulse at 463.4 ns in segment 1) and 0.225 at ss, and the fault took 823 s with its two corners one after the other. CI took 38 min 14 s in all on 8 cores (README.md, CI budget).
 
-In segment 0, between 215 and 265 ns, clk_out follows clk_a and no toggle has reached it yet. The bench takes the mean delay from each 50% crossing of clk_a to the next crossing of clk_out in the same sense there, and prints it as a_rise_ns and a_fall_ns (pulse::delays, with unit cases). block/second_timing.tcl sets these beside OpenSTA's arrivals from clk_a in the ux block (`make compare`) after every signoff run in CI. The two disagree by far more than the 8% that the check allows, so all four figures are listed misses (tests/misses) with a row in signoff/pending. The figures below come from the bench run outside signoff on signoff's deck header and extracted netlist of the routed block of commit fd9a5d7, and the CI run of commit 79e9c15 printed the same four figures.
+A fourth run beside the segments measures the delays from clk_a to clk_out. It is released from reset at 10 ns and stays on A, and the bench takes the mean delay from each 50% crossing of clk_a to the next crossing of clk_out in the same sense between 100 and 140 ns, four rises and four falls, and prints them as a_rise_ns and a_fall_ns (pulse::delays, with unit cases). An output crossing that does not come before the input's next edge fails the run, because an output that has not started yet would otherwise give a delay of a whole period. In the runs so far clk_out started on A 54 to 83 ns after the release. The delay run takes the characteriser's trtol of 1. The pulse segments keep ngspice's default trtol (7) and a step of at most 0.2 ns, and with those the step grows to 64 to 120 ps through an edge, with trapezoidal ringing of about 20 mV between points. Delays taken there were 0.04 to 0.1 ns long (0.840 and 0.849 ns at tt, against 0.744 and 0.805 ns), and those were the figures that this note gave before. Outside signoff, on signoff's deck header and extracted netlist of the block built from the sources of commit c18122f at tt, a run with steps of at most 10 ps and reltol 1e-4 gave delays within 15 ps of the trtol=1 run. Neither setting was tried on the pulse segments, whose widths are 5 ns and more.
+
+block/second_timing.tcl checks OpenSTA's arrivals in the ux block (`make compare`, with the bench's 10 fF on clk_out and its 0.1 ns source edges) against two other calculations after every signoff run in CI, each within 8%:
+
+- block/path_sim.tcl simulates each of the four paths in ngspice: the path's cells as the extracted netlists that they were characterised from, the flow's SPEF capacitance on each path net lumped to ground, every other cell on those nets as a load, and the case analysis's levels on the side inputs. All eight (four paths at two corners) agree with OpenSTA within 5.3% (doc/block_compare.md).
+- The pulse bench's delays on signoff's Magic extraction of the whole block. The falls agree, and the rises do not. Those two are listed misses (tests/misses), with a row in signoff/pending.
 
 | Corner | OpenSTA rise (ns) | Bench rise (ns) | OpenSTA fall (ns) | Bench fall (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.641 | 0.840 | 0.720 | 0.849 |
-| ss_100C_1v60 | 1.042 | 1.294 | 1.118 | 1.299 |
+| tt_025C_1v80 | 0.687 | 0.744 (+8.3%) | 0.765 | 0.805 (+5.3%) |
+| ss_100C_1v60 | 1.101 | 1.209 (+9.8%) | 1.176 | 1.247 (+6.0%) |
 
-On the bench, the delays from one clk_a edge to the next vary by up to 0.1 ns (0.82 to 0.93 ns at tt), while OpenSTA gives one figure. The Magic extraction gives the nets of the clk_a path 1.7 to 3.6 times the capacitance that the flow's SPEF gives, but those totals include the li1 of the cells on each net, which our Liberty already holds, so the cause of the difference is not isolated yet. The rise less fall that the skew budget limits is -0.009 ns at tt and -0.005 ns at ss on the bench, against -0.079 and -0.076 ns in OpenSTA, both well inside 0.25 ns.
+The bench figures come from the delay run outside signoff, on signoff's deck header and extracted netlist of the block built from the sources of commit c18122f. Since the path simulation with the SPEF agrees with OpenSTA, the rest of the difference lies between the two extractions: the flow's cells as characterised plus OpenROAD's SPEF, against Magic's extraction of the flat routed block with its coupling to the routing and fill above the cells. A run outside signoff at tt (max step 20 ps, reltol 1e-4, between 215 and 265 ns after a release at 150 ns) timed each stage of the rise:
+
+| Stage | OpenSTA (ps) | Magic extraction (ps) |
+|---|---|---|
+| b_div_mux (ux_clkmux2_1), from clk_a | 156 | 156 and 164 |
+| clkbuf_0 (ux_clkbuf_4) | 120 | 135 |
+| clkbuf_1_0 (ux_clkbuf_4) | 99 | 106 |
+| b_gate_a (ux_nand4_1), falling | 73 | 79 |
+| b_combine (ux_nand4_1) | 98 | 113 |
+| b_out (ux_clkbuf_4) | 140 | 150 |
+
+The mux's delay alternates between two cycles because its other input, the divider's output, still toggles while the divider is bypassed; the falls alternate between 146 and 191 ps at the mux for the same reason. The path simulation holds that input low. The same path simulation run once outside CI on the hd block, with the kit's cells as extracted from the kit's layouts, differed from OpenSTA with the kit's Liberty by -14.8% to +14.2%; the hd arrivals in the comparison are the kit's Liberty as given, and CI does not simulate them a second time. The rise less fall that the skew budget limits is -0.061 ns at tt and -0.038 ns at ss on the bench, against -0.078 and -0.074 ns in OpenSTA, all well inside 0.25 ns.
 
 The study's sweeps (sel across the clk_a edge that captures A's first request, clk_a's fall across the handover clk_b edge of a flip-back, and rst_n while each selected clock is high) run only in the RTL bench on zero-delay models. In the study only these sweeps found the first two cases every time, and only a reset during a high phase showed the third, so the extracted bench's coverage of them is listed in signoff/pending.
 
@@ -101,12 +117,12 @@ The study's sweeps (sel across the clk_a edge that captures A's first request, c
 
 ## Skew at ss
 
-`make skew` times the routed netlist with its SPEF at ss (the kit's ss Liberty and ours) in OpenSTA, with the divider bypassed and one side enabled at a time, and reports the rise and fall arrival at clk_out from each source clock (block/skew.tcl). The budget for rise less fall is 0.25 ns. The figures below come from `make block skew` run on the sources of the commit that added this table, and CI prints the same report on every run.
+`make skew` times the routed netlist with its SPEF at ss (the kit's ss Liberty and ours) in OpenSTA, with the divider bypassed and one side enabled at a time, 10 fF on clk_out and edges of 0.06 ns from 20 to 80% at the sources (the pulse bench's load and edges), and reports the rise and fall arrival at clk_out from each source clock (block/skew.tcl). The budget for rise less fall is 0.25 ns. The figures below come from `make skew` run on the sources of the commit that added this table, and CI prints the same report on every run. Before the load and source edges were added, the arrivals were 1.042 and 1.118 ns from clk_a and 0.858 and 0.895 ns from clk_b.
 
 | Source | Rise (ns) | Fall (ns) | Difference (ns) |
 |---|---|---|---|
-| clk_a | 1.042 | 1.118 | -0.076 |
-| clk_b | 0.858 | 0.895 | -0.036 |
+| clk_a | 1.101 | 1.176 | -0.074 |
+| clk_b | 0.920 | 0.959 | -0.039 |
 
 Both paths meet the budget. With the hd clkbuf_4 as the tree buffer and the clk_out driver and the hd clkinv_2 and conb_1 (commit fb11337), the paths differed by -0.007 ns (clk_a, 1.215 and 1.222 ns) and -0.005 ns (clk_b). With ux_clkbuf_4 the edges arrive 0.07 to 0.17 ns earlier, and its fall is slower than its rise at light load (139 against 113 ps at 0.053 ns and 5.1 fF at tt, the point of its Verilog specify block), so the difference grew. Before ux_clkmux2_1 was bound, the hd mux2_1 in the clk_a path rose in 0.26 ns and fell in 0.69 ns, and the clk_a path differed by 0.467 ns.
 
