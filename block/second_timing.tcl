@@ -53,7 +53,7 @@ proc second::path_rows {compare_dir corner} {
             error "$path gives OpenSTA's $source $edge as $sta ns, the paths report as $reported ns"
         }
         lappend rows [list second_timing.path.$corner.$source.$edge \
-            [format "%s to clk_out %s at %s: OpenSTA %.3f ns, path simulation %.3f ns" $source $edge $corner $sta $spice] \
+            [format "%s to clk_out %s at %s: OpenSTA %.3f ns, path simulation %.3f ns" $source $edge $corner $reported $spice] \
             $sta $spice]
     }
     return $rows
