@@ -171,7 +171,7 @@ COMPARE := build/block/compare
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(1).lib
 compare: $(COMPARE)/report.md
 $(COMPARE)/report.md: $(BLOCK_UX)/6_final.odb $(BLOCK_HD)/6_final.odb block/area.tcl block/skew.tcl block/skew_verdict.tcl \
-		block/path_dump.tcl block/path_sim.tcl block/compare.tcl tests/widths.tcl $(LIBS:build/%=%) $(COMMITTED_LEF) \
+		block/path_dump.tcl block/path_sim.tcl block/compare.tcl block/area_before.tsv tests/widths.tcl $(LIBS:build/%=%) $(COMMITTED_LEF) \
 		build/extracted/stamp
 	@mkdir -p $(COMPARE)
 	AREA_ODB=$(BLOCK_UX)/6_final.odb openroad -no_init -exit block/area.tcl > $(COMPARE)/area_ux.txt 2>&1

@@ -209,6 +209,31 @@ proc compare::read_path_sim {path} {
     return $rows
 }
 
+# EARLIER BLOCKS
+
+# Rows {label area sites provenance} of the earlier ux placed cell areas,
+# one a line with tabs between; the sites must be the area in hd sites
+proc compare::read_before {path} {
+    set rows {}
+    foreach line [split [slurp $path] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set fields [split $line \t]
+        if {[llength $fields] != 4} {
+            error "garbled line \"$line\" in $path"
+        }
+        lassign $fields label area sites provenance
+        number $area area $path
+        if {![string is integer -strict $sites] || $sites != round($area / (0.46 * 2.72))} {
+            error "$sites sites do not match $area um2 in $path"
+        }
+        lappend rows [list $label $area $sites $provenance]
+    }
+    if {[llength $rows] == 0} {
+        error "no earlier block in $path"
+    }
+    return $rows
+}
+
 # WIDTHS
 
 # Our cells wider than their hd counterparts, as text lines
@@ -225,7 +250,7 @@ proc compare::wider {counterparts cell_root hd_lef} {
 
 # REPORT
 
-proc compare::report {dir provenance netlists lefs counterparts cell_root hd_lef} {
+proc compare::report {dir provenance netlists lefs counterparts cell_root hd_lef {before {}}} {
     variable variants
     variable corners
     set areas [dict create]
@@ -251,6 +276,15 @@ proc compare::report {dir provenance netlists lefs counterparts cell_root hd_lef
     }
     lappend lines "" [format "The ux block's placed cell area is %.1f%% of the hd block's, so the target of a smaller ux block is %s." \
         [expr {100.0 * $ux_area / $hd_area}] $verdict] ""
+    if {[llength $before]} {
+        lappend lines "The ux block's placed cell area before and now (earlier figures from block/area_before.tsv):" ""
+        lappend lines "| ux block | Placed cell area (um2) | Sites |" "|---|---|---|"
+        foreach row $before {
+            lassign $row label area sites source
+            lappend lines [format "| %s (%s) | %.2f | %d |" $label $source $area $sites]
+        }
+        lappend lines [format "| now (%s) | %.2f | %d |" $provenance $ux_area [expr {round($ux_area / (0.46 * 2.72))}]] ""
+    }
 
     lappend lines "The paths are timed by OpenSTA with each variant's extracted parasitics (6_final.spef) and the kit's Liberty, with ours added for ux, by block/skew.tcl: the divider is bypassed and one side is enabled at a time, each source has an edge of 0.06 ns from 20 to 80%, clk_out carries 10 fF (the pulse bench's source edges and load), and the arrival at clk_out is taken from the source's edge. The worst path is the latest of the four arrivals." ""
     lappend lines "| Corner | Variant | clk_a rise (ns) | clk_a fall (ns) | clk_b rise (ns) | clk_b fall (ns) | Worst path |" "|---|---|---|---|---|---|---|"
@@ -306,8 +340,9 @@ proc compare::main {argv} {
         hd [file join $root build block hd results sky130hd clkctrl_hd base 6_final.v]]
     set lefs [dict create ux [concat $kit_lefs [lsort [glob [file join $root cells * ux_*.lef]]]] hd $kit_lefs]
     set hd_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    set before [read_before [file join $root block area_before.tsv]]
     lassign [report $dir $provenance $netlists $lefs [file join $root cells counterparts.tsv] \
-        [file join $root cells] $hd_lef] lines ux_area hd_area verdict misses
+        [file join $root cells] $hd_lef $before] lines ux_area hd_area verdict misses
     puts [join $lines \n]
     puts stderr [format "compare: ux placed cell area %.2f um2 against hd %.2f um2: %s" $ux_area $hd_area $verdict]
     puts stderr "compare: ux cells wider than hd: [llength $misses]"

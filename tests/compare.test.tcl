@@ -154,3 +154,41 @@ t::fails compare.report_missing_corner "no report *paths_hd_ss_100C_1v60.txt" {
     file delete [file join $dir paths_hd_ss_100C_1v60.txt]
     compare_test::report $dir [dict create ux [compare_test::case netlist.v] hd [compare_test::case netlist_hd.v]]
 }
+
+# EARLIER BLOCKS
+
+proc compare_test::before {name text} {
+    set path [file join [t::rundir compare_before_$name] area_before.tsv]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+t::case compare.before_rows {
+    set rows [compare::read_before [compare_test::before rows "# header\nwide flops\t875.84\t700\tcommit abc\n"]]
+    expr {$rows eq {{{wide flops} 875.84 700 {commit abc}}}}
+}
+t::fails compare.before_sites_off_by_one "701 sites do not match 875.84 um2 in *" {
+    compare::read_before [compare_test::before off "wide flops\t875.84\t701\tcommit abc\n"]
+}
+t::fails compare.before_garbled_area "garbled area \"875.8A\" in *" {
+    compare::read_before [compare_test::before garbled "wide flops\t875.8A\t700\tcommit abc\n"]
+}
+t::fails compare.before_short_line "garbled line *" {
+    compare::read_before [compare_test::before short "wide flops\t875.84\t700\n"]
+}
+t::fails compare.before_empty "no earlier block in *" {
+    compare::read_before [compare_test::before empty "# header only\n"]
+}
+t::fails compare.before_missing "no report *" {
+    compare::read_before [file join [t::rundir compare_before_missing] none.tsv]
+}
+t::case compare.report_before_and_now {
+    set dir [compare_test::folder before area_small.txt area_large.txt paths_a_rise.txt paths_b_fall.txt]
+    variable compare_test::lef
+    set hd_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    lassign [compare::report $dir "test" [dict create ux [compare_test::case netlist.v] hd [compare_test::case netlist_hd.v]] \
+        [dict create ux [list $compare_test::lef] hd [list $compare_test::lef]] [file join $t::root cells counterparts.tsv] \
+        [file join $t::root cells] $hd_lef {{{wide flops} 20.0192 16 {commit abc}}}] lines
+    expr {"| wide flops (commit abc) | 20.02 | 16 |" in $lines && "| now (test) | 16.27 | 13 |" in $lines}
+}

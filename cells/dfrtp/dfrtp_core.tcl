@@ -1,14 +1,17 @@
 namespace eval dfrtp {
     variable cell ""
 
-    # Gate columns, named after the schematic's device suffixes
+    # Gate columns, named after the schematic's device suffixes. The clock
+    # inverters share their supply contacts with d on the left and q on the
+    # right, so the only diffusion break in both rows is between sr and q.
     variable x
     array set x {
-        c0 0.555  c1 1.035
-        d 1.975  dc 2.455  fc 3.035
-        fr 3.975  fm 4.455  m 4.875
-        t 5.555  kc 6.235  k 6.785
-        ss 7.265  sr 7.745  q 8.685
+        c0 0.555
+        d 1.035  dc 1.515  fc 2.095
+        fr 3.035  fm 3.515  m 3.935
+        t 4.615  kc 5.295  k 5.845
+        ss 6.325  sr 6.805
+        q 7.79  c1 8.27
     }
 
     # Poly contact rows (licon y range). A contact on J sits on a clock jog
@@ -124,9 +127,8 @@ proc dfrtp::draw {name sites clock_pin edge} {
     template::start $cell $sites
 
     # N ROW
-    fet n 0.42 $x(c0) "" 0.24
-    fet n 0.42 $x(c1) 0.24 ""
-    fet n 0.36 $x(d) "" 0.24
+    fet n 0.42 $x(c0) "" 0.325
+    fet n 0.36 $x(d) 0.155 0.24
     fet n 0.36 $x(dc) 0.24 0.29
     fet n 0.36 $x(fc) 0.29 0.615
     fet n 0.42 $x(fr) 0.325 0.24
@@ -137,12 +139,12 @@ proc dfrtp::draw {name sites clock_pin edge} {
     fet n 0.42 $x(k) 0.325 0.24
     fet n 0.42 $x(ss) 0.24 0.24
     fet n 0.42 $x(sr) 0.24 ""
-    fet n 0.65 $x(q) "" 0.36
+    fet n 0.65 $x(q) 0.355 0.325
+    fet n 0.42 $x(c1) 0.155 ""
 
     # P ROW
-    fet p 0.64 $x(c0) "" 0.155
-    fet p 1.0 $x(c1) 0.325 ""
-    fet p 0.64 $x(d) "" 0.325
+    fet p 0.64 $x(c0) "" 0.24
+    fet p 0.64 $x(d) 0.24 0.325
     fet p 0.42 $x(dc) 0.155 0.29
     fet p 0.42 $x(fc) 0.29 ""
     fet p 0.42 $x(fr) "" 0.24
@@ -152,8 +154,9 @@ proc dfrtp::draw {name sites clock_pin edge} {
     fet p 0.42 $x(kc) 0.34 0.275
     fet p 0.42 $x(k) 0.275 0.24
     fet p 0.42 $x(ss) 0.24 0.23
-    fet p 0.42 $x(sr) 0.25 0.615
-    fet p 1.0 $x(q) 0.325 0.36
+    fet p 0.42 $x(sr) 0.25 ""
+    fet p 1.0 $x(q) "" 0.24
+    fet p 1.0 $x(c1) 0.24 ""
 
     # SHARED GATES
     foreach gate {c0 c1 d fr fm m k ss sr q} {
@@ -179,9 +182,14 @@ proc dfrtp::draw {name sites clock_pin edge} {
     }
 
     # POLY CONTACTS
+    # The q contact stands left of the Q drain, on a poly tab under the
+    # output's li, so that t reaches it without crossing Q. The c1 contact
+    # sits 0.06 um left of its column to clear the output strap at the wall.
     set fc_contact [expr {$x(fc) + 0.1}]
+    set c1_contact [expr {$x(c1) - 0.06}]
+    set q_contact [expr {$x(q) - 0.45}]
     pcut $x(c0) L
-    pcut $x(c1) L
+    pcut $c1_contact L
     pcut $x(d) M
     pcut $x(dc) LL wide
     pcut $fc_contact J wide
@@ -195,7 +203,9 @@ proc dfrtp::draw {name sites clock_pin edge} {
     pcut $x(k) L narrow x
     pcut $x(ss) L
     pcut $x(sr) M
-    pcut [expr {$x(q) - 0.13}] L
+    pcut $q_contact L narrow x
+    lassign [row L] tab_lo tab_hi
+    wires::rect poly $q_contact [expr {$tab_lo - 0.08}] $x(q) [expr {$tab_hi + 0.08}]
 
     # DRAIN CONTACTS
     set clock_b_x [expr {$x(c0) - 0.21}]
@@ -207,7 +217,7 @@ proc dfrtp::draw {name sites clock_pin edge} {
     set pull_up_fr [expr {$x(fr) + 0.24}]
     set nand_p [expr {$x(ss) + 0.21}]
     set nand_n [expr {$x(sr) + 0.21}]
-    set q_x [expr {$x(q) + 0.21}]
+    set q_x [expr {$x(q) - 0.21}]
     foreach {type xc window} [list \
         ndc $clock_b_x $n_window  pdc $clock_b_x $p_window \
         ndc $clock_x $n_window  pdc $clock_x $p_window \
@@ -216,7 +226,7 @@ proc dfrtp::draw {name sites clock_pin edge} {
         ndc $mq_wall $n_narrow  pdc $mq_wall $p_window \
         ndc $s_wall $n_narrow  pdc $s_wall $p_window \
         pdc $nand_p $p_window  ndc $nand_n $n_window \
-        ndc $q_x {0.255 0.925}  pdc $q_x {1.505 2.465} \
+        pdc $q_x {1.505 2.465} \
     ] {
         wires::diffusion_cuts $type $xc {*}$window
     }
@@ -224,36 +234,37 @@ proc dfrtp::draw {name sites clock_pin edge} {
     # SUPPLIES
     # The cuts sit next to the rails, so that their li ends clear of the
     # track under the gate contacts.
-    foreach xc [list [expr {$x(c0) + 0.24}] [expr {$x(d) - 0.21}] [expr {$x(fm) + 0.21}] \
-        [expr {$x(k) + 0.24}] [expr {$x(q) - 0.21}]] {
+    foreach xc [list [expr {$x(c0) + 0.24}] [expr {$x(fm) + 0.21}] [expr {$x(k) + 0.24}] \
+        [expr {$x(q) + 0.24}]] {
         wires::diffusion_cuts ndc $xc 0.215 0.545
         strap $xc 0 0.545
     }
-    foreach xc [list [expr {$x(c0) + 0.24}] [expr {$x(d) - 0.21}] [expr {$x(fr) - 0.21}] \
-        [expr {$x(fm) + 0.21}] [expr {$x(k) + 0.24}] [expr {$x(sr) + 0.21}] [expr {$x(q) - 0.21}]] {
+    foreach xc [list [expr {$x(c0) + 0.24}] [expr {$x(fr) - 0.21}] [expr {$x(fm) + 0.21}] \
+        [expr {$x(k) + 0.24}] [expr {$x(sr) + 0.21}] [expr {$x(q) + 0.24}]] {
         wires::diffusion_cuts pdc $xc 2.175 2.505
         strap $xc 2.175 2.72
     }
 
     # CLOCK INVERTERS
-    # Both outputs rise the full height at the island ends, moved out to
-    # keep li spacing to the gate contacts.
+    # The first output rises the full height at the left wall. The second
+    # inverter's gate and output each rise past both clock lines, and the
+    # edge decides which line each one lands on.
     set clock_b_wall 0.2
-    set clock_wall [expr {$clock_x + 0.135}]
+    set clock_wall [expr {$clock_x + 0.07}]
     li 0.115 [lindex $n_window 0] [expr {$clock_b_x + 0.085}] $n_top
     li 0.115 $p_bottom [expr {$clock_b_x + 0.085}] [lindex $p_window 1]
     strap $clock_b_wall [lindex $n_window 0] [lindex $p_window 1]
-    li 0.115 1.595 [expr {$x(c1) + 0.085}] 1.765
-    strap $x(c1) 1.075 1.765
-    li [expr {$clock_x - 0.085}] [lindex $n_window 0] [expr {$clock_wall + 0.085}] $n_top
-    li [expr {$clock_x - 0.085}] $p_bottom [expr {$clock_wall + 0.085}] [lindex $p_window 1]
+    strap $c1_contact $low_lo $high_hi
     strap $clock_wall [lindex $n_window 0] [lindex $p_window 1]
     if {$edge eq "rising"} {
-        mcon $clock_b_wall $high_lo $high_hi y
-        mcon $clock_wall $low_lo $low_hi
+        set landings [list $clock_b_wall $high_lo $high_hi $c1_contact $high_lo $high_hi \
+            $clock_wall $low_lo $low_hi]
     } else {
-        mcon $clock_b_wall $low_lo $low_hi y
-        mcon $clock_wall $high_lo $high_hi
+        set landings [list $clock_b_wall $low_lo $low_hi $c1_contact $low_lo $low_hi \
+            $clock_wall $high_lo $high_hi]
+    }
+    foreach {xc lo hi} $landings {
+        mcon $xc $lo $hi y
     }
 
     # CLOCK LINES
@@ -268,13 +279,16 @@ proc dfrtp::draw {name sites clock_pin edge} {
         strap $xc $low_lo [expr {$high_hi + 0.08}]
         mcon $xc $high_lo $high_hi
     }
-    # Both lines start at the left wall in both cells, with a landing's
-    # metal1 at both rows over the first inverter's output, so that the two
-    # cells' metal1 is the same and a routed block can swap one for the other.
-    met1 0.085 [lindex $clock_line 0] [expr {$x(t) + 0.145}] [lindex $clock_line 1]
-    met1 0.085 [lindex $clock_b_line 0] [expr {$x(kc) + 0.145}] [lindex $clock_b_line 1]
-    foreach {lo hi} [list $low_lo $low_hi $high_lo $high_hi] {
-        met1 [expr {$clock_b_wall - 0.115}] [expr {$lo - 0.06}] [expr {$clock_b_wall + 0.115}] [expr {$hi + 0.06}]
+    # Both lines run from wall to wall in both cells, with a landing's
+    # metal1 at both rows over each inverter strap, so that the two cells'
+    # metal1 is the same and a routed block can swap one for the other.
+    set line_end [expr {$clock_wall + 0.115}]
+    met1 0.085 [lindex $clock_line 0] $line_end [lindex $clock_line 1]
+    met1 0.085 [lindex $clock_b_line 0] $line_end [lindex $clock_b_line 1]
+    foreach {left right} [list $clock_b_wall $clock_b_wall $c1_contact $clock_wall] {
+        foreach {lo hi} [list $low_lo $low_hi $high_lo $high_hi] {
+            met1 [expr {$left - 0.115}] [expr {$lo - 0.06}] [expr {$right + 0.115}] [expr {$hi + 0.06}]
+        }
     }
 
     # MASTER NODE
@@ -319,16 +333,28 @@ proc dfrtp::draw {name sites clock_pin edge} {
     strap $t_wall [lindex $n_window 0] 1.785
     li [expr {$x(k) - 0.085}] 1.615 [expr {$t_wall + 0.085}] 1.785
     strap $x(k) 1.075 1.785
-    li [expr {$t_wall - 0.085}] 1.075 [expr {$x(q) - 0.13}] 1.245
+    li [expr {$t_wall - 0.085}] $tab_lo $q_contact $tab_hi
 
     # OUTPUT
-    set q_pin 19
-    strap $q_x 0.255 2.465
-    li [expr {$q_x - 0.085}] 1.105 [expr {0.23 + 0.46 * $q_pin + 0.085}] 1.275
+    # The n drain's li encloses its cuts along x, so that it stays clear of
+    # the q gate contact above. The drains meet over the q gate.
+    set cut [rules::get licon.1]
+    foreach y0 {0.335 0.675} {
+        wires::rect ndc [expr {$q_x - $cut / 2}] $y0 [expr {$q_x + $cut / 2}] [expr {$y0 + $cut}]
+    }
+    li [expr {$q_x - 0.165}] 0.335 [expr {$q_x + 0.165}] 0.845
+    set q_jog [expr {$x(q) + 0.08}]
+    li [expr {$q_x - 0.165}] 0.715 [expr {$q_jog + 0.085}] 0.885
+    strap $q_jog 0.715 1.675
+    li [expr {$q_x - 0.085}] 1.505 [expr {$q_jog + 0.085}] 1.675
 
     # PINS
+    # The d contact's li is widened over the D pin, so that the two make one
+    # rectangle without a sliver narrower than li.1.
+    set d_pin 2
+    li [expr {$x(d) - 0.085}] 1.105 [expr {0.23 + 0.46 * $d_pin + 0.085}] [expr {[lindex [row M] 1] + 0.08}]
     template::pin $clock_pin 1 3 input
-    template::pin D 4 3 input
-    template::pin RESET_B 8 3 input
-    template::pin Q $q_pin 3 output
+    template::pin D $d_pin 3 input
+    template::pin RESET_B 6 3 input
+    template::pin Q 16 1 output
 }

@@ -30,9 +30,9 @@ ux_dly4_1 is an input inverter, two inverting stages built as two-high stacks an
 
 Dropping the third stage's pfet MP3B (the dly4_short_stack fault) shortens cell_fall at the middle point by 23.5% at tt and 24.2% at ss, and signoff's arcs check catches it. At the heaviest loads and slowest slews the output stage sets the delay, so cell_fall moves by less than 10% at 1 of 49 points at tt and 10 of 49 at ss, and cell_rise and the two slew tables move by less than 10% at many or all points. tests/dly4_fault.test.tcl reports every delay and slew table at every point at both corners, and each table and corner with a point under 10% is a listed miss in tests/misses and signoff/pending.
 
-ux_dfrtp_1 is a master-slave flop of 28 devices: a clocked-inverter input and a clocked NAND holding stage in the master, a pass gate, a NAND with RESET_B and a clocked-inverter holding stage in the slave, and an output inverter. The clock, inverted clock and reset run on metal1 lines across the cell, and RESET_B's LEF pin includes its metal1 line. It is 20 sites, and the aim of 19 is not met.
+ux_dfrtp_1 is a master-slave flop of 28 devices: a clocked-inverter input and a clocked NAND holding stage in the master, a pass gate, a NAND with RESET_B and a clocked-inverter holding stage in the slave, and an output inverter. The clock, inverted clock and reset run on metal1 lines across the cell, and RESET_B's LEF pin includes its metal1 line. It is 19 sites (8.74 um), one site narrower than dfrtp_1. The two clock inverters stand at the two ends of the strip, where each shares its supply contact with a neighbour (the data input at the left, the output inverter at the right), and two diffusion breaks remain: one in the p row only, between the master's input and its keeper, and one in both rows, between the slave's NAND and the output inverter. The aim of 18 sites is not met (doc/flop_width.md).
 
-ux_dfrtn_1 is the same layout from cells/dfrtp/dfrtp_core.tcl with the clock inverters' outputs landed on the other metal1 line each, so the master is open while CLK_N is high and Q takes D at its falling edge. The two flops have one footprint, the same pin places, CLK_N standing where CLK stands, and the same metal1, because both clock lines run to the left wall in both cells. block/swap/run.sh replaces the switch's four ux_dfrtn_1 by ux_dfrtp_1 in the routed database, moving CLK_N's net onto CLK, and streams a new GDS from its DEF in about 5 s (tests/swap.test.tcl). That swap is how the switch fault will plant its rising-edge enables.
+ux_dfrtn_1 is the same layout from cells/dfrtp/dfrtp_core.tcl with the clock inverters' outputs landed on the other metal1 line each, so the master is open while CLK_N is high and Q takes D at its falling edge. The two flops have one footprint, the same pin places, CLK_N standing where CLK stands, and the same metal1, because both clock lines run from wall to wall in both cells. block/swap/run.sh replaces the switch's four ux_dfrtn_1 by ux_dfrtp_1 in the routed database, moving CLK_N's net onto CLK, and streams a new GDS from its DEF in about 5 s (tests/swap.test.tcl). That swap is how the switch fault will plant its rising-edge enables.
 
 ux_clkinv_2 has the device totals of clkinv_2, three 1.0 um hvt pfets over two 0.42 um nfets, on three gate columns joined by one poly bar. The nfet diffusion ends after the middle column.
 
