@@ -27,16 +27,6 @@ namespace eval path_sim {
     variable supplies {VPWR vdd VPB vdd VGND 0 VNB 0}
 }
 
-proc path_sim::slurp {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
 # The dump as {conditions {load transition} paths {path ...}}, each path a
 # dict of source edge arrival sense (the source's edge) points cells pins
 proc path_sim::read_paths {path} {
@@ -44,7 +34,7 @@ proc path_sim::read_paths {path} {
     set paths {}
     set current ""
     set number 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [kit::slurp $path] \n] {
         incr number
         if {[string trim $line] eq ""} continue
         if {[catch {llength $line}]} {
@@ -102,7 +92,7 @@ proc path_sim::read_spef {path} {
     set unit ""
     set names {}
     set caps {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [kit::slurp $path] \n] {
         if {[regexp {^\*C_UNIT\s+(\S+)\s+(\S+)} $line -> scale name]} {
             if {![dict exists $units [string toupper $name]] || ![string is double -strict $scale]} {
                 error "unknown capacitance unit \"$scale $name\" in $path"
@@ -125,7 +115,7 @@ proc path_sim::read_spef {path} {
 
 # The text of .subckt CELL from a netlist, and its ports
 proc path_sim::subckt {netlist cell} {
-    set text [slurp $netlist]
+    set text [kit::slurp $netlist]
     regsub -all {\n\+} $text " " text
     set lines {}
     set inside 0

@@ -50,7 +50,7 @@ t::case path_sim.read_paths {
         && [llength [dict get $path points]] == 4 && [llength [dict get $path cells]] == 2
         && [llength [dict get $path pins f.u]] == 4}
 }
-t::fails path_sim.paths_missing "no file *" {
+t::fails path_sim.paths_missing "cannot read *" {
     path_sim::read_paths [file join [t::rundir path_sim_absent] none.txt]
 }
 t::fails path_sim.paths_unknown_record "garbled line 3 in *" {
