@@ -94,7 +94,7 @@ block/second_timing.tcl checks OpenSTA's arrivals in the ux block (`make compare
 | 20-site flops | tt_025C_1v80 | 0.687 | 0.744 (+8.3%) | 0.765 | 0.805 (+5.3%) |
 | 20-site flops | ss_100C_1v60 | 1.101 | 1.209 (+9.8%) | 1.176 | 1.247 (+6.0%) |
 
-The figures of the block with the 19-site flops come from `signoff run signoff/uxen.toml --only spec` on the sources of the commit that added them, and CI prints the same four. Those of the block with the 20-site flops come from the delay run outside signoff, on signoff's deck header and extracted netlist of the block built from the sources of commit c18122f, and the CI run of commit 4bc10c7 printed the same figures. Since the path simulation with the SPEF agrees with OpenSTA, the rest of the difference lies between the two extractions: the flow's cells as characterised plus OpenROAD's SPEF, against Magic's extraction of the flat routed block with its coupling to the routing and fill above the cells. A run outside signoff at tt (max step 20 ps, reltol 1e-4, between 215 and 265 ns after a release at 150 ns) timed each stage of the rise:
+The figures of the block with the 19-site flops come from `signoff run signoff/uxen.toml --only spec` on the sources of the commit that added them, and CI prints the same four. Those of the block with the 20-site flops come from the delay run outside signoff, on signoff's deck header and extracted netlist of the block built from the sources of commit c18122f, and the CI run of commit 4bc10c7 printed the same figures. Since the path simulation with the SPEF agrees with OpenSTA, most of the rest lies between the two extractions: the flow's cells as characterised plus OpenROAD's SPEF, against Magic's extraction of the flat routed block, which also holds the coupling between the routing and the cells. The cause inside the extraction has not been isolated further. A run outside signoff at tt on the block with the 20-site flops (max step 20 ps, reltol 1e-4, between 215 and 265 ns after a release at 150 ns) timed each stage of the rise:
 
 | Stage | OpenSTA (ps) | Magic extraction (ps) |
 |---|---|---|
@@ -105,7 +105,7 @@ The figures of the block with the 19-site flops come from `signoff run signoff/u
 | b_combine (ux_nand4_1) | 98 | 113 |
 | b_out (ux_clkbuf_4) | 140 | 150 |
 
-The mux's delay alternates between two cycles because its other input, the divider's output, still toggles while the divider is bypassed; the falls alternate between 146 and 191 ps at the mux for the same reason. The path simulation holds that input low. The same path simulation run once outside CI on the hd block, with the kit's cells as extracted from the kit's layouts, differed from OpenSTA with the kit's Liberty by -14.8% to +14.2%; the hd arrivals in the comparison are the kit's Liberty as given, and CI does not simulate them a second time. On the block with the 19-site flops, the rise less fall that the skew budget limits is -0.039 ns at tt and -0.010 ns at ss on the bench, against -0.068 and -0.054 ns in OpenSTA, all well inside 0.25 ns.
+The mux's delay alternates between two cycles because its other input, the divider's output, still toggles while the divider is bypassed; the falls alternate between 146 and 191 ps at the mux for the same reason. The path simulation holds that input low, so up to 8 ps of the rise's difference at the mux comes from the bench's conditions rather than from the extraction. The same path simulation run once outside CI on the hd block, with the kit's cells as extracted from the kit's layouts, differed from OpenSTA with the kit's Liberty by -14.8% to +14.2%; the hd arrivals in the comparison are the kit's Liberty as given, and CI does not simulate them a second time. On the block with the 19-site flops, the rise less fall that the skew budget limits is -0.039 ns at tt and -0.010 ns at ss on the bench, against -0.068 and -0.054 ns in OpenSTA, all well inside 0.25 ns.
 
 The study's sweeps (sel across the clk_a edge that captures A's first request, clk_a's fall across the handover clk_b edge of a flip-back, and rst_n while each selected clock is high) run only in the RTL bench on zero-delay models. In the study only these sweeps found the first two cases every time, and only a reset during a high phase showed the third, so the extracted bench's coverage of them is listed in signoff/pending.
 
