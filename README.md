@@ -8,7 +8,7 @@ The block divides one source clock by 1, 2, 4 or 8 and switches glitch-free betw
 
 ## Cells
 
-Our widths are read from the SIZE line of the committed LEF (1.380 um for ux_conb_1, 1.840 um for ux_clkinv_2, 2.300 um for ux_nand4_1, 2.760 um for ux_clkbuf_4, 3.680 um for ux_and4_2, ux_clkmux2_1 and ux_dly4_1, 9.200 um for ux_dfrtp_1 and ux_dfrtn_1), and a site is 0.46 um. The hd widths are those that `tclsh tests/widths.tcl` reads from the kit's LEF.
+Our widths are read from the SIZE line of the committed LEF (1.380 um for ux_conb_1, 1.840 um for ux_clkinv_2, 2.300 um for ux_nand4_1, 2.760 um for ux_clkbuf_4, 3.680 um for ux_and4_2, ux_clkmux2_1 and ux_dly4_1, 8.740 um for ux_dfrtp_1 and ux_dfrtn_1), and a site is 0.46 um. The hd widths are those that `tclsh tests/widths.tcl` reads from the kit's LEF.
 
 | Cell | Function | Width (sites) | hd counterpart | hd width (sites) |
 |---|---|---|---|---|
@@ -16,8 +16,8 @@ Our widths are read from the SIZE line of the committed LEF (1.380 um for ux_con
 | ux_and4_2 | X = A & B & C & D | 8 | sky130_fd_sc_hd__and4_2 | 8 |
 | ux_clkmux2_1 | X = S ? A1 : A0 | 8 | sky130_fd_sc_hd__mux2_1 | 9 |
 | ux_dly4_1 | X = A, delayed | 8 | sky130_fd_sc_hd__dlygate4sd3_1 | 8 |
-| ux_dfrtp_1 | Q = D at rising CLK, cleared while RESET_B is low | 20 | sky130_fd_sc_hd__dfrtp_1 | 20 |
-| ux_dfrtn_1 | Q = D at falling CLK_N, cleared while RESET_B is low | 20 | sky130_fd_sc_hd__dfrtn_1 | 20 |
+| ux_dfrtp_1 | Q = D at rising CLK, cleared while RESET_B is low | 19 | sky130_fd_sc_hd__dfrtp_1 | 20 |
+| ux_dfrtn_1 | Q = D at falling CLK_N, cleared while RESET_B is low | 19 | sky130_fd_sc_hd__dfrtn_1 | 20 |
 | ux_clkinv_2 | Y = !A | 4 | sky130_fd_sc_hd__clkinv_2 | 4 |
 | ux_clkbuf_4 | X = A | 6 | sky130_fd_sc_hd__clkbuf_4 | 6 |
 | ux_conb_1 | HI = 1, LO = 0 | 3 | sky130_fd_sc_hd__conb_1 | 3 |
