@@ -94,7 +94,7 @@ Findings
      - On 2 cores, characterisation alone takes about 30 min after the fixes and the serial fault path adds more. The 60-minute budget cannot hold there.
      - medium
      - The 60-minute budget applies to the 8-core machine. On 2 cores CI must stay inside the 120-minute hard limit, and step times are printed.
-     - .ci/run prints the time of each step. A fresh clone run with its cores limited to two passed in 19 min 58 s, 933 s of it characterisation, against 9 min 2 s on 8 cores (README.md, CI budget), once the hd counterparts were characterised only under ``make datasheets``. With the pulse bench and the switch fault in CI, eight cores took 38 min 14 s (commit eac3d4b). The 2-core run of commit fd9a5d7 passed in 95 min 8 s while a six-core run shared the machine, 2,565 s of it characterisation, so the 2-core total on an idle machine has not been measured.
+     - .ci/run prints the time of each step. A fresh clone run with its cores limited to two passed in 19 min 58 s, 933 s of it characterisation, against 9 min 2 s on 8 cores (README.md, CI budget), once the hd counterparts were characterised only under ``make datasheets``. With the pulse bench and the switch fault in CI, eight cores took 38 min 14 s (commit eac3d4b). The 2-core run of commit fd9a5d7 passed in 95 min 8 s while a six-core run shared the machine, 2,565 s of it characterisation. With the 19-site flops, the path simulations and the bench's delay run, the 2-core run of commit 919f63b passed in 77 min 15 s (1,949 s of it characterisation) while six-core runs held the other cores, and six cores took 35 min 52 s (commit 6eead43). The 2-core total on an idle machine has not been measured.
 
 Second review
 -------------

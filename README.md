@@ -138,18 +138,18 @@ tests/check_bands.py reads a written GDS with KLayout and compares its nwell, ns
 
 CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed for fresh clones with an empty HOME and a copy of shared/ beside them.
 
-- Commit 4bc10c7, with the path simulations in `make compare` and the pulse bench's delay run, ran on six cores (`taskset -c 2-7`, nproc 6) while layout runs (Magic and signoff on two cells) held cores 0 and 1. It took 42 min 17 s and ended in SIGNOFF PASS. Commit 79e9c15, before those two, took 44 min 5 s on six cores beside the 2-core run below.
+- Commit 6eead43, with the 19-site flops, ran on six cores (`taskset -c 2-7`, nproc 6) while the 2-core run below held cores 0 and 1. It took 35 min 52 s and ended in SIGNOFF PASS. Commit 919f63b, whose sources differ from it only in documents and in how block/path_sim.tcl reads its files, took the same time on the same six cores.
+- Commit 919f63b ran on two cores (`taskset -c 0,1`, nproc 2) while the six-core runs of 919f63b and 6eead43 held the other six cores. It took 77 min 15 s and ended in SIGNOFF PASS. The 2-core time on an otherwise idle machine has not been measured. Commit fd9a5d7, before the hd block, the comparison and the bench's delay run, took 95 min 8 s on two cores while other work besides a six-core run held the rest of the machine.
 - Commit eac3d4b, the first with the pulse bench and the switch fault in CI, ran on all eight cores with nothing else running and took 38 min 14 s.
-- Commit fd9a5d7, with all nine cells but not the hd block, ran on two cores (`taskset -c 0,1`, nproc 2) while the six-core run of 79e9c15 and other work held the other six cores, so its figures are slower than an idle 2-core machine would give. It took 95 min 8 s and ended in SIGNOFF PASS. Its characterisation took 2,565 s, against 1,367 s for commit 3047a76 with six cells on an otherwise idle machine. The delay run, added since, is about 200 s of one ngspice process at each corner, in the bench and again in the switch fault, so on two cores it should add roughly 400 s to each of the two; no 2-core run has measured it yet.
 
-| Step | Budget on 8 cores (min) | 4bc10c7 on 6 cores | eac3d4b on 8 cores | fd9a5d7 on 2 cores, shared machine |
+| Step | Budget on 8 cores (min) | 6eead43 on 6 cores | 919f63b on 2 cores | eac3d4b on 8 cores |
 |---|---|---|---|---|
-| Build and extract the cells | 4 | 8 s for the nine drawn cells and the extraction of them, their hd counterparts and the kit's two flops | 9 s (six cells) | 23 s |
-| Characterise our cells at two corners | 10 | 905 s for the nine drawn cells. The hd counterparts are characterised only under `make datasheets` | 735 s (six cells) | 2,565 s |
-| Two block runs | 6 | 144 s for the ux and hd blocks side by side, the binding check, the skew report and the block view | 119 s (ux block only) | 142 s (ux block only) |
-| Comparison of the two blocks | | 29 s, with the eight path simulations | | |
-| Unit tests | 2 | 110 s | 127 s | 128 s |
-| signoff run without faults, pulse bench included | 20 | 569 s before the faults. The pulse bench ran both corners side by side, each as three pulse runs and the delay run side by side, eight ngspice runs on six cores: 547 s wall at tt (0.502 s per simulated ns over 2,972.4 ns, the delay run 204 s) and 490 s at ss (0.457, the delay run 189 s) | 465 s | 1,271 s; the bench 1,242 s, at 1.137 (tt) and 1.059 (ss) s per simulated ns |
-| Faults, after the rest | 15 | 771 s for the five faults. The switch fault took 754 s, its two corners one after the other | 837 s | 1,578 s, the switch fault 1,546 s |
+| Build and extract the cells | 4 | 7 s for the nine drawn cells and the extraction of them, their hd counterparts and the kit's two flops | 17 s | 9 s (six cells) |
+| Characterise our cells at two corners | 10 | 682 s for the nine drawn cells. The hd counterparts are characterised only under `make datasheets` | 1,949 s | 735 s (six cells) |
+| Two block runs | 6 | 117 s for the ux and hd blocks side by side, the binding check, the skew report and the block view | 173 s | 119 s (ux block only) |
+| Comparison of the two blocks | | 27 s, with the eight path simulations | 26 s | |
+| Unit tests | 2 | 110 s | 103 s | 127 s |
+| signoff run without faults, pulse bench included | 20 | 436 s before the faults. The pulse bench ran both corners side by side, each as three pulse runs and the delay run side by side, eight ngspice runs on six cores: 417 s wall at tt (0.389 s per simulated ns over 2,972.4 ns, the delay run 126 s) and 381 s at ss (0.359, the delay run 181 s) | 1,151 s before the faults; the bench 1,093 s wall at tt (0.954 s per simulated ns, the delay run 424 s) and 1,043 s at ss (1.019, 408 s) | 465 s |
+| Faults, after the rest | 15 | 770 s for the five faults. The switch fault took 752 s, its two corners one after the other | 1,214 s, the switch fault 1,190 s | 837 s |
 | Margin | 3 | | | |
-| Total | 60 | 42 min 17 s | 38 min 14 s | 95 min 8 s |
+| Total | 60 | 35 min 52 s | 77 min 15 s | 38 min 14 s |
