@@ -1,10 +1,11 @@
 namespace eval sequential {
     variable release 0.2e-9        ;# state deck: clear released
     variable capture 0.5e-9        ;# state deck: clock edge that stores the start bit
-    variable park 1.0e-9           ;# state deck: clock back to its idle level
-    variable settle_data 1.5e-9    ;# state deck: data to its level for the test
-    variable assert_at 2.0e-9      ;# state deck: clear asserted again (leakage)
-    variable prepared 2.5e-9       ;# state deck: end
+    variable default_dwell 0.5e-9  ;# state deck: clock active after that edge
+    variable dwells {short 0.5e-9 long 100e-9 stopped {}} ;# histories of the bisection runs
+    variable settle_data 0.5e-9    ;# state deck: data to its level, after the park
+    variable assert_at 1.0e-9      ;# state deck: clear asserted again (leakage), after the park
+    variable prepared 1.5e-9       ;# state deck: end, after the park
     variable steps 12
     variable push 1.1              ;# clock-to-Q may grow by 10%
     variable settle 2e-9           ;# after the last edge of a bisection
@@ -59,14 +60,19 @@ proc sequential::spacing {slews loads} {
 }
 
 # Run names, the longest first. Pulse widths are named by the pin's level, as
-# Liberty's rise_constraint is the high pulse. Delay tables take one run for
-# each input slew (clock_I, and clear_S_I for side state S), because
-# ngspice's subcircuit expansion grows with the square of the copies: 49
-# flops take 30 s to parse, 7 take 0.5 s.
+# Liberty's rise_constraint is the high pulse. A bisection takes one run for
+# each history (setup_rise_long) and delay tables one for each input slew
+# (clock_I, and clear_S_I for side state S), because ngspice's time grows
+# faster than the number of copies.
 proc sequential::runs {corner cell} {
     global root
     set slews [lindex [kit::axes [project::kit_lib $corner] [project::reference $root $cell]] 0]
     set names {}
+    foreach kind [bisections] {
+        foreach history [histories $kind] {
+            lappend names ${kind}_$history
+        }
+    }
     for {set i 0} {$i < [llength $slews]} {incr i} {
         lappend names clock_$i
     }
@@ -75,8 +81,30 @@ proc sequential::runs {corner cell} {
             lappend names clear_${side}_$i
         }
     }
-    return [concat {setup_rise setup_fall hold_rise hold_fall recovery removal
-        width_high width_low width_clear} $names {leakage}]
+    return [concat $names {leakage}]
+}
+
+proc sequential::bisections {} {
+    return {setup_rise setup_fall hold_rise hold_fall recovery removal width_high width_low width_clear}
+}
+
+# Histories of one kind of bisection. A clear may come while the clock is
+# stopped, so recovery and removal also start from a clear during which the
+# clock has not run.
+proc sequential::histories {kind} {
+    if {$kind in {recovery removal}} {
+        return {long short stopped}
+    }
+    return {long short}
+}
+
+# Clock's active phase after the storing edge, "" where it has not run
+proc sequential::dwell {history} {
+    variable dwells
+    if {![dict exists $dwells $history]} {
+        error "no history $history"
+    }
+    return [dict get $dwells $history]
 }
 
 # Settings of the run of one input slew
@@ -212,30 +240,41 @@ proc sequential::copy_lines {setup copy plans load} {
 }
 
 # STORED STATE
-# A test starts from a state with a stored bit. A short transient of one copy
-# for each start state (the state deck) gets there; the node voltages at its
-# end become .nodeset lines of the copies of the test circuit, whose sources
-# start at the levels where the state deck ends. The test edges are then all
-# that each transient of a bisection simulates.
+# A test starts from a state with a stored bit. A transient of one copy for
+# each start state (the state deck) gets there, and the node voltages at its
+# end start the copies of the test circuit, whose sources hold the levels
+# where the state deck ends. The test edges are then all that each transient
+# of a bisection simulates.
+#
+# The bisections start from .ic lines, which hold every node through the DC
+# solve, because stack nodes that float while the flop idles (nf1 and nf2 of
+# ux_dfrtp_1's master keeper) carry the charge of the last clock phase, and a DC solve
+# from .nodeset lines drains it. That charge grows with the time the clock
+# stays at its active level, so each bisection runs once for each history:
+# the storing edge followed by 0.5 ns (short) or 100 ns (long) at the active
+# level, and for recovery and removal a clear during which the clock has not
+# run (stopped). The long history covers a clock of 50% duty down to 5 MHz.
+# The clear and leakage runs start from .nodeset lines.
 
 # Plans of the state deck. Q starts at start, the clock idles at clock, data
 # waits at data, and the clear stays asserted while held; reassert asserts
-# it again at the end.
-proc sequential::prelude {quick start clock data held {reassert 0}} {
+# it again at the end. Given a dwell, the clock makes its storing edge
+# whatever the start bit, as a running clock does.
+proc sequential::prelude {quick start clock data held {reassert 0} {dwell ""}} {
     variable release
     variable capture
-    variable park
     variable settle_data
     variable assert_at
+    set park [park $dwell]
     set reset [plan 0]
     if {!$held} {
         set reset [add_edge $reset $release $quick 1]
         if {$reassert} {
-            set reset [add_edge $reset $assert_at $quick -1]
+            set reset [add_edge $reset [expr {$park + $assert_at}] $quick -1]
         }
     }
     set clock_plan [plan 0]
-    if {$start || $clock} {
+    if {$start || $clock || $dwell ne ""} {
         set clock_plan [add_edge $clock_plan $capture $quick 1]
         if {!$clock} {
             set clock_plan [add_edge $clock_plan $park $quick -1]
@@ -243,9 +282,25 @@ proc sequential::prelude {quick start clock data held {reassert 0}} {
     }
     set data_plan [plan $start]
     if {$data != $start} {
-        set data_plan [add_edge $data_plan $settle_data $quick [expr {$data - $start}]]
+        set data_plan [add_edge $data_plan [expr {$park + $settle_data}] $quick [expr {$data - $start}]]
     }
     return [dict create clock $clock_plan reset $reset data $data_plan]
+}
+
+# Time at which the clock of a state deck goes back to idle
+proc sequential::park {dwell} {
+    variable capture
+    variable default_dwell
+    if {$dwell eq ""} {
+        set dwell $default_dwell
+    }
+    return [expr {$capture + $dwell}]
+}
+
+# End of a state deck
+proc sequential::ready {dwell} {
+    variable prepared
+    return [expr {[park $dwell] + $prepared}]
 }
 
 # Plans of the test circuit: each pin held where its prelude ends
@@ -253,34 +308,39 @@ proc sequential::held {prelude} {
     return [dict map {role plan} $prelude {plan [final $plan]}]
 }
 
-# The state deck and the control lines that write nodeset.inc for every copy
-# of the test circuit; owners gives, for each copy, its prelude's index.
-proc sequential::state_deck {setup header preludes owners} {
-    variable prepared
+# The state deck and the control lines that write start.inc for every copy
+# of the test circuit. ends gives each prelude's end, owners gives, for each
+# copy, its prelude's index, and keyword is .ic or .nodeset.
+proc sequential::state_deck {setup header preludes ends owners keyword} {
     dict with setup {}
+    if {$keyword ni {.ic .nodeset}} {
+        error "state deck with start lines \"$keyword\""
+    }
     set lines $header
     set index 0
     foreach prelude $preludes {
         lappend lines {*}[copy_lines $setup $index $prelude [lindex $loads 0]]
         incr index
     }
-    lappend lines [format ".tran 1e-11 %.6e" $prepared] ".control" "run"
+    lappend lines [format ".tran 1e-11 %.6e" [tcl::mathfunc::max {*}$ends]] ".control" "run"
     set nodes [concat [list [string tolower $output]] [lmap node $inner {string tolower $node}]]
-    for {set index 0} {$index < [llength $preludes]} {incr index} {
+    set index 0
+    foreach end $ends {
         set number 0
         foreach node $nodes {
             set net [expr {$number == 0 ? "$node$index" : "x$index.$node"}]
-            lappend lines [format "meas tran n%d_%d FIND v(%s) AT=%.6e" $index $number $net $prepared]
+            lappend lines [format "meas tran n%d_%d FIND v(%s) AT=%.6e" $index $number $net $end]
             incr number
         }
+        incr index
     }
-    lappend lines "echo \"* nodesets\" > nodeset.inc"
+    lappend lines "echo \"* start\" > start.inc"
     set copy 0
     foreach owner $owners {
         set number 0
         foreach node $nodes {
             set net [expr {$number == 0 ? "$node$copy" : "x$copy.$node"}]
-            lappend lines "echo \".nodeset v($net)=\$&n${owner}_$number\" >> nodeset.inc"
+            lappend lines "echo \"$keyword v($net)=\$&n${owner}_$number\" >> start.inc"
             incr number
         }
         incr copy
@@ -292,7 +352,7 @@ proc sequential::state_deck {setup header preludes owners} {
 # deck.sp holds the state deck and the whole control section, which loads the
 # test circuit from circuit.sp.
 proc sequential::write_decks {folder state circuit control} {
-    spice::write [file join $folder circuit.sp] [concat $circuit [list ".include nodeset.inc"]]
+    spice::write [file join $folder circuit.sp] [concat $circuit [list ".include start.inc"]]
     spice::write [file join $folder deck.sp] [concat $state $control [list "quit" ".endc"]]
 }
 
@@ -447,7 +507,7 @@ proc sequential::clear_deck {folder header setup side} {
         lappend vectors v($reset_node$k) v([string tolower $output]$k) i(V$reset_node$k)
     }
     set circuit [arc_options $lines [expr {$start + 1.5 * $spacing}]]
-    set state [state_deck $setup $header [list $prelude] [lrepeat $copy 0]]
+    set state [state_deck $setup $header [list $prelude] [list [ready ""]] [lrepeat $copy 0] .nodeset]
     write_decks $folder $state $circuit [wave_lines $vectors]
 }
 
@@ -632,9 +692,10 @@ proc sequential::read_bisection {log count steps lo hi} {
 # Each test is one copy: its start state (start, clock, data, held), its fixed
 # edge {role time slew sign}, its moving edge {role side slew sign}, where
 # side -1 puts the edge the gap before the fixed one and 1 after, the Q it
-# should end at (0, 1, or stand for a Q that must not move) and its point.
+# should end at (0, 1, or stand for a Q that must not move), its point and the
+# dwell of its history.
 
-proc sequential::tests {setup name} {
+proc sequential::tests {setup name dwell} {
     dict with setup {}
     set copies {}
     switch -- $name {
@@ -689,7 +750,7 @@ proc sequential::tests {setup name} {
             error "no constraint run $name"
         }
     }
-    return $copies
+    return [lmap copy $copies {dict replace $copy dwell $dwell}]
 }
 
 # Failing and passing ends of a test's gap. They grow with its slower ramp,
@@ -724,16 +785,19 @@ proc sequential::bisection_deck {folder header setup tests far hi lo steps} {
     dict with setup {}
     set event [event_time $tests $far $hi]
     set preludes {}
+    set ends {}
     set owners {}
     set lines $header
     set largest 0
     set copy 0
     foreach test $tests {
-        set prelude [prelude $quick {*}[lmap key {start clock data held} {dict get $test $key}]]
+        set dwell [dict get $test dwell]
+        set prelude [prelude $quick {*}[lmap key {start clock data held} {dict get $test $key}] 0 $dwell]
         set owner [lsearch -exact $preludes $prelude]
         if {$owner < 0} {
             set owner [llength $preludes]
             lappend preludes $prelude
+            lappend ends [ready $dwell]
         }
         lappend owners $owner
 
@@ -752,7 +816,7 @@ proc sequential::bisection_deck {folder header setup tests far hi lo steps} {
     # takes 40% off the time of a bisection against the arc decks' 20 ps.
     lappend lines ".option trtol=1 reltol=1e-5"
     lappend lines [format ".tran 1e-11 %.6e 0 1e-10" $stop]
-    set state [state_deck $setup $header $preludes $owners]
+    set state [state_deck $setup $header $preludes $ends $owners .ic]
     set control [control $far $hi $lo $steps [list ::sequential::verdict $tests $output $vdd $event $stop] \
         [list ::sequential::mover $setup $tests $event]]
     write_decks $folder $state $lines $control
@@ -803,6 +867,22 @@ proc sequential::constraint_values {tests results} {
     return [dict values $values]
 }
 
+# The largest value at each point over the runs of every history of a kind
+proc sequential::worst_history {parts kind} {
+    set worst {}
+    foreach history [histories $kind] {
+        set values [dict get $parts ${kind}_$history values]
+        if {$worst eq ""} {
+            set worst $values
+        } elseif {[llength $values] != [llength $worst]} {
+            error "$kind has [llength $values] points in history $history, [llength $worst] in another"
+        } else {
+            set worst [lmap a $worst b $values {expr {max($a, $b)}}]
+        }
+    }
+    return $worst
+}
+
 # LEAKAGE
 # Every state of the inputs and of the stored bit; Q is 0 while the clear is
 # asserted. The operating point of each copy comes from its state deck's
@@ -840,7 +920,7 @@ proc sequential::leakage_deck {folder header setup states} {
         lappend owners $k
         lappend vectors i(Vdd$k)
     }
-    write_decks $folder [state_deck $setup $header $preludes $owners] $lines \
+    write_decks $folder [state_deck $setup $header $preludes [lrepeat [llength $preludes] [ready ""]] $owners .nodeset] $lines \
         [char::leakage_control $vectors]
 }
 
@@ -892,11 +972,14 @@ proc sequential::run {corner_name cell name} {
             }
         }
         default {
-            set tests [tests $setup $name]
+            if {![regexp {^(\w+)_([a-z]+)$} $name -> kind history]} {
+                error "no run $name"
+            }
+            set tests [tests $setup $kind [dwell $history]]
             set lo {}
             set hi {}
             foreach test $tests {
-                lassign [bracket $name $test] low high
+                lassign [bracket $kind $test] low high
                 lappend lo $low
                 lappend hi $high
             }
@@ -976,13 +1059,13 @@ proc sequential::collect {corner_name cell} {
         recovery recovery removal removal} {
         foreach name $names {
             set change [expr {[string match *_fall $name] ? "fall" : [string match *_rise $name] ? "rise" : "release"}]
-            dict set constraints $kind $change [dict get $parts $name values]
+            dict set constraints $kind $change [worst_history $parts $name]
         }
     }
     dict set result constraints $constraints
-    dict set result widths_high [dict get $parts width_high values]
-    dict set result widths_low [dict get $parts width_low values]
-    dict set result widths_clear [dict get $parts width_clear values]
+    dict set result widths_high [worst_history $parts width_high]
+    dict set result widths_low [worst_history $parts width_low]
+    dict set result widths_clear [worst_history $parts width_clear]
     dict set result leakage [dict get $parts leakage leakage]
     dict set result seconds $seconds
     set fh [open [file join $dir result.tcl] w]

@@ -137,6 +137,55 @@ t::fails bisection_log_fewer_copies {no bisection result for copy 2 in *} {
         {-2e-9 -2e-9 -2e-9} {3e-9 3e-9 3e-9}
 }
 
+# HISTORIES
+# A kind's value at each point is the largest over its histories' runs.
+
+proc sequential_test::parts {kind values} {
+    set parts {}
+    foreach history [sequential::histories $kind] value $values {
+        if {$value ne ""} {
+            dict set parts ${kind}_$history values $value
+        }
+    }
+    return $parts
+}
+
+t::case worst_history_first {
+    expr {[sequential::worst_history [sequential_test::parts setup_rise {{0.3 0.1} {0.2 0.2}}] setup_rise] eq {0.3 0.2}}
+}
+t::case worst_history_second {
+    expr {[sequential::worst_history [sequential_test::parts setup_rise {{0.2 0.2} {0.3 0.1}}] setup_rise] eq {0.3 0.2}}
+}
+t::case worst_history_stopped_clock {
+    expr {[sequential::worst_history [sequential_test::parts removal {{0.2 0.1} {0.25 0.1} {0.4 0.05}}] removal] eq {0.4 0.1}}
+}
+t::fails worst_history_missing_run {*key "removal_stopped" not known*} {
+    sequential::worst_history [sequential_test::parts removal {{0.2 0.1} {0.25 0.1} {}}] removal
+}
+t::fails worst_history_short_run {setup_rise has 1 points in history short, 2 in another} {
+    sequential::worst_history [sequential_test::parts setup_rise {{0.2 0.2} {0.3}}] setup_rise
+}
+t::fails history_unknown {no history brief} {sequential::dwell brief}
+t::case history_runs {
+    set runs [sequential::runs tt_025C_1v80 ux_dfrtp_1]
+    expr {[lrange $runs 0 3] eq {setup_rise_long setup_rise_short setup_fall_long setup_fall_short}
+          && "removal_stopped" in $runs && "setup_rise_stopped" ni $runs && "setup_rise" ni $runs}
+}
+
+# The storing edge comes whatever the start bit once the clock has a dwell,
+# and the clock goes back to idle after it
+t::case prelude_running_clock {
+    set clock [dict get [sequential::prelude 0.01 0 0 1 1 0 100e-9] clock]
+    expr {[llength [dict get $clock fixed]] == 2 && [lindex [dict get $clock fixed] 1 2] == -1
+          && [t::near [lindex [dict get $clock fixed] 1 0] 100.5e-9 1e-15]}
+}
+t::case prelude_stopped_clock {
+    expr {[dict get [sequential::prelude 0.01 0 0 1 1] clock fixed] eq ""}
+}
+t::fails state_deck_garbled_keyword {state deck with start lines ".ics"} {
+    sequential::state_deck {loads {0.0005} output Q inner {}} {} {} {} {} .ics
+}
+
 # THIRTY PERCENT SHORT ON THE KIT FLOP
 # One point of a constraint is found by bisection on the extracted
 # sky130_fd_sc_hd__dfrtp_1 at tt. A second deck, referenced to the far end,
@@ -147,10 +196,14 @@ proc sequential_test::kit_tests {name point} {
     variable kit
     variable corner
     set setup [sequential::setup $corner $kit]
-    set tests [lmap test [sequential::tests $setup $name] {
-        if {[dict get $test point] ne $point} continue
-        set test
-    }]
+    set tests {}
+    foreach history [sequential::histories $name] {
+        foreach test [sequential::tests $setup $name [sequential::dwell $history]] {
+            if {[dict get $test point] eq $point} {
+                lappend tests $test
+            }
+        }
+    }
     if {[llength $tests] == 0} {
         error "no $name test at $point"
     }

@@ -36,12 +36,12 @@ module ux_dfrtn_1 (
     specify
         (negedge CLK_N => (Q +: D)) = (0.485, 0.403);
         (negedge RESET_B => (Q +: 1'b0)) = (0.186, 0.186);
-        $setuphold(negedge CLK_N, posedge D, -0.028, 0.127);
-        $setuphold(negedge CLK_N, negedge D, 0.172, -0.086);
-        $recrem(posedge RESET_B, negedge CLK_N, -0.347, 0.395);
-        $width(posedge CLK_N, 0.200);
+        $setuphold(negedge CLK_N, posedge D, 0.001, 0.131);
+        $setuphold(negedge CLK_N, negedge D, 0.172, -0.083);
+        $recrem(posedge RESET_B, negedge CLK_N, -0.346, 0.395);
+        $width(posedge CLK_N, 0.204);
         $width(negedge CLK_N, 0.268);
-        $width(negedge RESET_B, 0.278);
+        $width(negedge RESET_B, 0.273);
     endspecify
     // End of generated part
 endmodule

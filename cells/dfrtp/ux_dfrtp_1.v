@@ -36,12 +36,12 @@ module ux_dfrtp_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.384, 0.391);
         (negedge RESET_B => (Q +: 1'b0)) = (0.186, 0.186);
-        $setuphold(posedge CLK, posedge D, 0.086, -0.025);
-        $setuphold(posedge CLK, negedge D, 0.117, -0.015);
-        $recrem(posedge RESET_B, posedge CLK, -0.194, 0.228);
+        $setuphold(posedge CLK, posedge D, 0.089, -0.022);
+        $setuphold(posedge CLK, negedge D, 0.131, -0.008);
+        $recrem(posedge RESET_B, posedge CLK, -0.176, 0.225);
         $width(posedge CLK, 0.184);
-        $width(negedge CLK, 0.322);
-        $width(negedge RESET_B, 0.277);
+        $width(negedge CLK, 0.320);
+        $width(negedge RESET_B, 0.273);
     endspecify
     // End of generated part
 endmodule
