@@ -246,15 +246,17 @@ proc sequential::copy_lines {setup copy plans load} {
 # where the state deck ends. The test edges are then all that each transient
 # of a bisection simulates.
 #
-# The bisections start from .ic lines, which hold every node through the DC
-# solve, because stack nodes that float while the flop idles (nf1 and nf2 of
-# ux_dfrtp_1's master keeper) carry the charge of the last clock phase, and a DC solve
-# from .nodeset lines drains it. That charge grows with the time the clock
-# stays at its active level, so each bisection runs once for each history:
-# the storing edge followed by 0.5 ns (short) or 100 ns (long) at the active
-# level, and for recovery and removal a clear during which the clock has not
-# run (stopped). The long history covers a clock of 50% duty down to 5 MHz.
-# The clear and leakage runs start from .nodeset lines.
+# A bisection after a running clock starts from .ic lines, which hold every
+# node through the DC solve, because stack nodes that float while the flop
+# idles (nf1 and nf2 of ux_dfrtp_1's master keeper) carry the charge of the
+# last clock phase, and a DC solve from .nodeset lines drains it. That charge
+# grows with the time the clock stays at its active level, so each bisection
+# runs once for each history: the storing edge followed by 0.5 ns (short) or
+# 100 ns (long) at the active level, and for recovery and removal a clear
+# during which the clock has not run (stopped). The long history covers a
+# clock of 50% duty down to 5 MHz. The stopped history, the clear and the
+# leakage runs start from .nodeset lines, because their DC solve is the state
+# that a long wait with steady inputs leaves.
 
 # Plans of the state deck. Q starts at start, the clock idles at clock, data
 # waits at data, and the clear stays asserted while held; reassert asserts
@@ -309,12 +311,15 @@ proc sequential::held {prelude} {
 }
 
 # The state deck and the control lines that write start.inc for every copy
-# of the test circuit. ends gives each prelude's end, owners gives, for each
-# copy, its prelude's index, and keyword is .ic or .nodeset.
-proc sequential::state_deck {setup header preludes ends owners keyword} {
+# of the test circuit. ends and keywords give each prelude's end and its
+# start lines, .ic or .nodeset, and owners gives, for each copy, its
+# prelude's index.
+proc sequential::state_deck {setup header preludes ends keywords owners} {
     dict with setup {}
-    if {$keyword ni {.ic .nodeset}} {
-        error "state deck with start lines \"$keyword\""
+    foreach keyword $keywords {
+        if {$keyword ni {.ic .nodeset}} {
+            error "state deck with start lines \"$keyword\""
+        }
     }
     set lines $header
     set index 0
@@ -340,7 +345,7 @@ proc sequential::state_deck {setup header preludes ends owners keyword} {
         set number 0
         foreach node $nodes {
             set net [expr {$number == 0 ? "$node$copy" : "x$copy.$node"}]
-            lappend lines "echo \"$keyword v($net)=\$&n${owner}_$number\" >> start.inc"
+            lappend lines "echo \"[lindex $keywords $owner] v($net)=\$&n${owner}_$number\" >> start.inc"
             incr number
         }
         incr copy
@@ -507,7 +512,7 @@ proc sequential::clear_deck {folder header setup side} {
         lappend vectors v($reset_node$k) v([string tolower $output]$k) i(V$reset_node$k)
     }
     set circuit [arc_options $lines [expr {$start + 1.5 * $spacing}]]
-    set state [state_deck $setup $header [list $prelude] [list [ready ""]] [lrepeat $copy 0] .nodeset]
+    set state [state_deck $setup $header [list $prelude] [list [ready ""]] {.nodeset} [lrepeat $copy 0]]
     write_decks $folder $state $circuit [wave_lines $vectors]
 }
 
@@ -786,6 +791,7 @@ proc sequential::bisection_deck {folder header setup tests far hi lo steps} {
     set event [event_time $tests $far $hi]
     set preludes {}
     set ends {}
+    set keywords {}
     set owners {}
     set lines $header
     set largest 0
@@ -798,6 +804,7 @@ proc sequential::bisection_deck {folder header setup tests far hi lo steps} {
             set owner [llength $preludes]
             lappend preludes $prelude
             lappend ends [ready $dwell]
+            lappend keywords [expr {$dwell eq "" ? ".nodeset" : ".ic"}]
         }
         lappend owners $owner
 
@@ -816,7 +823,7 @@ proc sequential::bisection_deck {folder header setup tests far hi lo steps} {
     # takes 40% off the time of a bisection against the arc decks' 20 ps.
     lappend lines ".option trtol=1 reltol=1e-5"
     lappend lines [format ".tran 1e-11 %.6e 0 1e-10" $stop]
-    set state [state_deck $setup $header $preludes $ends $owners .ic]
+    set state [state_deck $setup $header $preludes $ends $keywords $owners]
     set control [control $far $hi $lo $steps [list ::sequential::verdict $tests $output $vdd $event $stop] \
         [list ::sequential::mover $setup $tests $event]]
     write_decks $folder $state $lines $control
@@ -920,7 +927,8 @@ proc sequential::leakage_deck {folder header setup states} {
         lappend owners $k
         lappend vectors i(Vdd$k)
     }
-    write_decks $folder [state_deck $setup $header $preludes [lrepeat [llength $preludes] [ready ""]] $owners .nodeset] $lines \
+    set count [llength $preludes]
+    write_decks $folder [state_deck $setup $header $preludes [lrepeat $count [ready ""]] [lrepeat $count .nodeset] $owners] $lines \
         [char::leakage_control $vectors]
 }
 

@@ -183,7 +183,7 @@ t::case prelude_stopped_clock {
     expr {[dict get [sequential::prelude 0.01 0 0 1 1] clock fixed] eq ""}
 }
 t::fails state_deck_garbled_keyword {state deck with start lines ".ics"} {
-    sequential::state_deck {loads {0.0005} output Q inner {}} {} {} {} {} .ics
+    sequential::state_deck {loads {0.0005} output Q inner {}} {} {} {} {.ic .ics} {}
 }
 
 # THIRTY PERCENT SHORT ON THE KIT FLOP

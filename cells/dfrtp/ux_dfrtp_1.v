@@ -38,7 +38,7 @@ module ux_dfrtp_1 (
         (negedge RESET_B => (Q +: 1'b0)) = (0.186, 0.186);
         $setuphold(posedge CLK, posedge D, 0.089, -0.022);
         $setuphold(posedge CLK, negedge D, 0.131, -0.008);
-        $recrem(posedge RESET_B, posedge CLK, -0.176, 0.225);
+        $recrem(posedge RESET_B, posedge CLK, -0.176, 0.228);
         $width(posedge CLK, 0.184);
         $width(negedge CLK, 0.320);
         $width(negedge RESET_B, 0.273);

@@ -117,9 +117,11 @@ Flops are listed in char/sequential.tsv by their output and their Liberty ff att
 | width_clear_H | 3 clear slews x 4 side states, after history H | clear pulse width, the largest side state and history |
 | leakage | every input state with each stored bit, Q low while the clear is asserted | leakage |
 
-A constraint is found by bisection inside one ngspice process. A transient first takes one copy of each start state through its history to its stored bit, and its node voltages become .ic lines of the test circuit, so every later transient simulates only the test edges. The history is what a running clock leaves. The clear is released, or stays asserted for recovery and removal, the clock makes the active edge that stores the start bit, holds its active level for 0.5 ns (history short) or 100 ns (long) and goes back to idle, and then data moves to its level for the test. Recovery and removal also run after a clear during which the clock has not run (stopped). Each history is a run of its own, and every table point takes the largest value over them. The .ic lines hold every node through the DC solve, because the stack nodes that float while the flop idles (nf1 and nf2 between the master keeper's nfets) keep the charge of the last active phase, and that charge slows the master at the next edge. It grows with the time at the active level, so a clock that stays at its active level for longer than 100 ns can need more setup than the Liberty states. In tests/clock_history.test.tcl, ux_dfrtn_1's setup of D rise at ss, index 0, is 50.8 ps after 0.5 ns and 66.4 ps after 100 ns, in one transient from the clear that does not use the characteriser's decks, and the test compares the larger with the Liberty within 5% or 2 ps. The control section runs at the passing end, which also gives the reference clock-to-Q, then at the failing end, then halves each copy's bracket 12 times, moving the edge with `alter` on its PWL source. A point passes while Q ends within 10% of the right rail and crosses 50% at most 10% later than at the passing end; at removal Q must stay below 10% of the supply. The stated value is the passing end of the last bracket. A copy that fails at its passing end or passes at its failing end stops the run with an error. Brackets grow with the copy's slower ramp (from -(ramp + 1.5 ns) to ramp + 2.5 ns, and from 0 to ramp + 4 ns for pulse widths), so a step is 1 to 5 ps.
+A constraint is found by bisection inside one ngspice process. A transient first takes one copy of each start state through its history to its stored bit, and its node voltages start the test circuit, so every later transient simulates only the test edges. The history is what a running clock leaves. The clear is released, or stays asserted for recovery and removal, the clock makes the active edge that stores the start bit, holds its active level for 0.5 ns (history short) or 100 ns (long) and goes back to idle, and then data moves to its level for the test. Recovery and removal also run after a clear during which the clock has not run (stopped). Each history is a run of its own, and every table point takes the largest value over them. After a running clock the node voltages become .ic lines, which hold every node through the DC solve, because the stack nodes that float while the flop idles (nf1 and nf2 between the master keeper's nfets) keep the charge of the last active phase, and that charge slows the master at the next edge. It grows with the time at the active level, so a clock that stays at its active level for longer than 100 ns can need more setup than the Liberty states. The stopped history starts from .nodeset lines and the DC solve, which gives the state that a long wait with steady inputs leaves. In tests/clock_history.test.tcl, ux_dfrtn_1's setup of D rise at ss, index 0, is 50.8 ps after 0.5 ns and 66.4 ps after 100 ns, in one transient from the clear that does not use the characteriser's decks, and the test compares the larger with the Liberty within 5% or 2 ps.
 
-The delay tables take one run per input slew rather than one of 49 copies, and each history of a bisection is a run of its own, because ngspice's time grows faster than the number of copies. 49 flops take 30 s to parse, and one bisection of 18 copies took 80 s where two of 9 took 28 s each. In the `make -j8 char` that wrote the committed Liberty, with every run of every cell side by side, ux_dfrtp_1 took 635 s of ngspice time at tt and 663 s at ss, in 56 runs each. A flop's specify block has its delays at the same table point as the other cells, and its $setuphold (one for each data edge), $recrem and $width limits at index 0 of the constraint axes.
+The control section runs at the passing end, which also gives the reference clock-to-Q, then at the failing end, then halves each copy's bracket 12 times, moving the edge with `alter` on its PWL source. A point passes while Q ends within 10% of the right rail and crosses 50% at most 10% later than at the passing end; at removal Q must stay below 10% of the supply. The stated value is the passing end of the last bracket. A copy that fails at its passing end or passes at its failing end stops the run with an error. Brackets grow with the copy's slower ramp (from -(ramp + 1.5 ns) to ramp + 2.5 ns, and from 0 to ramp + 4 ns for pulse widths), so a step is 1 to 5 ps.
+
+The delay tables take one run per input slew rather than one of 49 copies, and each history of a bisection is a run of its own, because ngspice's time grows faster than the number of copies. 49 flops take 30 s to parse, and one bisection of 18 copies took 80 s where two of 9 took 28 s each. A flop's specify block has its delays at the same table point as the other cells, and its $setuphold (one for each data edge), $recrem and $width limits at index 0 of the constraint axes.
 
 ## Layout generator
 
