@@ -84,7 +84,7 @@ Findings
      - Loading the models through the ``.lib`` section takes 5 to 7 s per ngspice run, and 2,736 sequential bisection runs at 6 s take 34 min on 8 cores.
      - high
      - The model files are included directly with ng_nomodcheck and num_threads=1. Each bisection runs inside one ngspice process, with the nine grid points as nine copies of the cell.
-     - char/spice.tcl includes the files that the corner's section of sky130.lib.spice names, and each run folder gets a .spiceinit with ng_nomodcheck and num_threads=1. Each arc is one ngspice run with its 49 copies, and make runs them side by side. Each setup, hold, recovery, removal and pulse-width table of a flop is one ngspice run of nine copies (six or twelve for the widths) that moves the edges with ``alter`` between 12 halvings, bounded by the step count only. A flop takes about 6 min of ngspice time at tt and 8 min at ss in 45 runs. tests/sequential.test.tcl bisects a function with a known boundary and runs the kit's dfrtp_1 30% short of its stated setup, hold, removal and clock width, where it fails. .ci/run prints the characterisation step's time and each cell's ngspice seconds.
+     - char/spice.tcl includes the files that the corner's section of sky130.lib.spice names, and each run folder gets a .spiceinit with ng_nomodcheck and num_threads=1. Each arc is one ngspice run with its 49 copies, and make runs them side by side. Each setup, hold, recovery, removal and pulse-width table of a flop is one ngspice run of nine copies (six or twelve for the widths) for each clock history before the test, two or three, that moves the edges with ``alter`` between 12 halvings, bounded by the step count only. In the six-core CI run of commit 5c2a3e5 a flop took 8 to 9 min of ngspice time at tt and 11 to 12 min at ss in 56 runs. tests/sequential.test.tcl bisects a function with a known boundary and runs the kit's dfrtp_1 30% short of its stated setup, hold, removal and clock width, where it fails. .ci/run prints the characterisation step's time and each cell's ngspice seconds.
    * - R14
      - Subtracting the load's C V^2 from both rise and fall energy makes their sum about -0.395 pJ at 124.5 fF, against about +0.008 pJ drawn from the supply. signoff's 1.35 factor then fails on every cell.
      - low

@@ -121,7 +121,7 @@ A constraint is found by bisection inside one ngspice process. A transient first
 
 The control section runs at the passing end, which also gives the reference clock-to-Q, then at the failing end, then halves each copy's bracket 12 times, moving the edge with `alter` on its PWL source. A point passes while Q ends within 10% of the right rail and crosses 50% at most 10% later than at the passing end; at removal Q must stay below 10% of the supply. The stated value is the passing end of the last bracket. A copy that fails at its passing end or passes at its failing end stops the run with an error. Brackets grow with the copy's slower ramp (from -(ramp + 1.5 ns) to ramp + 2.5 ns, and from 0 to ramp + 4 ns for pulse widths), so a step is 1 to 5 ps.
 
-The delay tables take one run per input slew rather than one of 49 copies, and each history of a bisection is a run of its own, because ngspice's time grows faster than the number of copies. 49 flops take 30 s to parse, and one bisection of 18 copies took 80 s where two of 9 took 28 s each. A flop's specify block has its delays at the same table point as the other cells, and its $setuphold (one for each data edge), $recrem and $width limits at index 0 of the constraint axes.
+The delay tables take one run per input slew rather than one of 49 copies, and each history of a bisection is a run of its own, because ngspice's time grows faster than the number of copies. 49 flops take 30 s to parse, and ux_dfrtn_1's setup of D rise at ss took 80 s as one run of 18 copies and 28 s for each of its two histories as runs of 9, the three side by side on the 8-core machine. A flop's specify block has its delays at the same table point as the other cells, and its $setuphold (one for each data edge), $recrem and $width limits at index 0 of the constraint axes.
 
 ## Layout generator
 
@@ -140,18 +140,18 @@ tests/check_bands.py reads a written GDS with KLayout and compares its nwell, ns
 
 CI must finish within 60 minutes on the 8-core machine, and within the 120-minute hard limit on a 2-core one. The budgets are those of the plan (Uxen architecture, section Tests and CI). The measured figures are the step times that .ci/run printed for fresh clones with an empty HOME and a copy of shared/ beside them.
 
-- Commit 6eead43, with the 19-site flops, ran on six cores (`taskset -c 2-7`, nproc 6) while the 2-core run below held cores 0 and 1. It took 35 min 52 s and ended in SIGNOFF PASS. Commit 919f63b, whose sources differ from it only in documents and in how block/path_sim.tcl reads its files, took the same time on the same six cores.
-- Commit 919f63b ran on two cores (`taskset -c 0,1`, nproc 2) while the six-core runs of 919f63b and 6eead43 held the other six cores. It took 77 min 15 s and ended in SIGNOFF PASS. The 2-core time on an otherwise idle machine has not been measured. Commit fd9a5d7, before the hd block, the comparison and the bench's delay run, took 95 min 8 s on two cores while other work besides a six-core run held the rest of the machine.
+- Commit 5c2a3e5, with the flop constraints taken after a running clock, ran on six cores (`taskset -c 2-7`, nproc 6) while the 2-core run below held cores 0 and 1. It took 25 min 16 s and ended in SIGNOFF PASS.
+- Commit 5c2a3e5 ran on two cores (`taskset -c 0,1`, nproc 2), beside the six-core run for its first 25 min and alone after that. It took 59 min 16 s and ended in SIGNOFF PASS. Commit 919f63b, before the flops took a run for each clock history, took 77 min 15 s on two cores while six-core runs held the other six cores throughout.
 - Commit eac3d4b, the first with the pulse bench and the switch fault in CI, ran on all eight cores with nothing else running and took 38 min 14 s.
 
-| Step | Budget on 8 cores (min) | 6eead43 on 6 cores | 919f63b on 2 cores | eac3d4b on 8 cores |
+| Step | Budget on 8 cores (min) | 5c2a3e5 on 6 cores | 5c2a3e5 on 2 cores | eac3d4b on 8 cores |
 |---|---|---|---|---|
-| Build and extract the cells | 4 | 7 s for the nine drawn cells and the extraction of them, their hd counterparts and the kit's two flops | 17 s | 9 s (six cells) |
-| Characterise our cells at two corners | 10 | 682 s for the nine drawn cells. The hd counterparts are characterised only under `make datasheets` | 1,949 s | 735 s (six cells) |
-| Two block runs | 6 | 117 s for the ux and hd blocks side by side, the binding check, the skew report and the block view | 173 s | 119 s (ux block only) |
-| Comparison of the two blocks | | 27 s, with the eight path simulations | 26 s | |
-| Unit tests | 2 | 110 s | 103 s | 127 s |
-| signoff run without faults, pulse bench included | 20 | 436 s before the faults. The pulse bench ran both corners side by side, each as three pulse runs and the delay run side by side, eight ngspice runs on six cores: 417 s wall at tt (0.389 s per simulated ns over 2,972.4 ns, the delay run 126 s) and 381 s at ss (0.359, the delay run 181 s) | 1,151 s before the faults; the bench 1,093 s wall at tt (0.954 s per simulated ns, the delay run 424 s) and 1,043 s at ss (1.019, 408 s) | 465 s |
-| Faults, after the rest | 15 | 770 s for the five faults. The switch fault took 752 s, its two corners one after the other | 1,214 s, the switch fault 1,190 s | 837 s |
+| Build and extract the cells | 4 | 5 s for the nine drawn cells and the extraction of them, their hd counterparts and the kit's two flops | 11 s | 9 s (six cells) |
+| Characterise our cells at two corners | 10 | 537 s for the nine drawn cells. The hd counterparts are characterised only under `make datasheets` | 1,691 s | 735 s (six cells) |
+| Two block runs | 6 | 71 s for the ux and hd blocks side by side, the binding check, the skew report and the block view | 87 s | 119 s (ux block only) |
+| Comparison of the two blocks | | 16 s, with the eight path simulations | 18 s | |
+| Unit tests | 2 | 126 s | 110 s | 127 s |
+| signoff run without faults, pulse bench included | 20 | 301 s before the faults. The pulse bench ran both corners side by side, each as three pulse runs and the delay run side by side: 283 s wall at tt (0.260 s per simulated ns over 2,972.4 ns) and 261 s at ss (0.237) | 830 s before the faults; the bench 783 s wall at tt (0.758 s per simulated ns) and 746 s at ss (0.715) | 465 s |
+| Faults, after the rest | 15 | 459 s for the five faults. The switch fault took 446 s, its two corners one after the other | 808 s, the switch fault 788 s | 837 s |
 | Margin | 3 | | | |
-| Total | 60 | 35 min 52 s | 77 min 15 s | 38 min 14 s |
+| Total | 60 | 25 min 16 s | 59 min 16 s | 38 min 14 s |

@@ -84,17 +84,17 @@ A fourth run beside the segments measures the delays from clk_a to clk_out. It i
 
 block/second_timing.tcl checks OpenSTA's arrivals in the ux block (`make compare`, with the bench's 10 fF on clk_out and its 0.1 ns source edges) against two other calculations after every signoff run in CI, each within 8%:
 
-- block/path_sim.tcl simulates each of the four paths in ngspice: the path's cells as the extracted netlists that they were characterised from, the flow's SPEF capacitance on each path net lumped to ground, every other cell on those nets as a load, and the case analysis's levels on the side inputs. All eight (four paths at two corners) agree with OpenSTA within 5.3% (doc/block_compare.md).
+- block/path_sim.tcl simulates each of the four paths in ngspice: the path's cells as the extracted netlists that they were characterised from, the flow's SPEF capacitance on each path net lumped to ground, every other cell on those nets as a load, and the case analysis's levels on the side inputs. All eight (four paths at two corners) agree with OpenSTA within 5.4% (doc/block_compare.md).
 - The pulse bench's delays on signoff's Magic extraction of the whole block. Three of the four agree, and the rise at ss does not. It is a listed miss (tests/misses), with a row in signoff/pending.
 
 | Block | Corner | OpenSTA rise (ns) | Bench rise (ns) | OpenSTA fall (ns) | Bench fall (ns) |
 |---|---|---|---|---|---|
-| 19-site flops | tt_025C_1v80 | 0.715 | 0.767 (+7.3%) | 0.783 | 0.806 (+2.9%) |
-| 19-site flops | ss_100C_1v60 | 1.146 | 1.246 (+8.7%) | 1.200 | 1.255 (+4.6%) |
+| 19-site flops | tt_025C_1v80 | 0.707 | 0.759 (+7.3%) | 0.777 | 0.804 (+3.5%) |
+| 19-site flops | ss_100C_1v60 | 1.132 | 1.226 (+8.3%) | 1.191 | 1.246 (+4.7%) |
 | 20-site flops | tt_025C_1v80 | 0.687 | 0.744 (+8.3%) | 0.765 | 0.805 (+5.3%) |
 | 20-site flops | ss_100C_1v60 | 1.101 | 1.209 (+9.8%) | 1.176 | 1.247 (+6.0%) |
 
-The figures of the block with the 19-site flops come from `signoff run signoff/uxen.toml --only spec` on the sources of the commit that added them, and CI prints the same four. Those of the block with the 20-site flops come from the delay run outside signoff, on signoff's deck header and extracted netlist of the block built from the sources of commit c18122f, and the CI run of commit 4bc10c7 printed the same figures. Since the path simulation with the SPEF agrees with OpenSTA, most of the rest lies between the two extractions: the flow's cells as characterised plus OpenROAD's SPEF, against Magic's extraction of the flat routed block, which also holds the coupling between the routing and the cells. The cause inside the extraction has not been isolated further. A run outside signoff at tt on the block with the 20-site flops (max step 20 ps, reltol 1e-4, between 215 and 265 ns after a release at 150 ns) timed each stage of the rise:
+The figures of the block with the 19-site flops come from the six-core CI run of commit 5c2a3e5, which printed them. Those of the block with the 20-site flops come from the delay run outside signoff, on signoff's deck header and extracted netlist of the block built from the sources of commit c18122f, and the CI run of commit 4bc10c7 printed the same figures. Since the path simulation with the SPEF agrees with OpenSTA, most of the rest lies between the two extractions: the flow's cells as characterised plus OpenROAD's SPEF, against Magic's extraction of the flat routed block, which also holds the coupling between the routing and the cells. The cause inside the extraction has not been isolated further. A run outside signoff at tt on the block with the 20-site flops (max step 20 ps, reltol 1e-4, between 215 and 265 ns after a release at 150 ns) timed each stage of the rise:
 
 | Stage | OpenSTA (ps) | Magic extraction (ps) |
 |---|---|---|
@@ -105,7 +105,7 @@ The figures of the block with the 19-site flops come from `signoff run signoff/u
 | b_combine (ux_nand4_1) | 98 | 113 |
 | b_out (ux_clkbuf_4) | 140 | 150 |
 
-The mux's delay alternates between two cycles because its other input, the divider's output, still toggles while the divider is bypassed; the falls alternate between 146 and 191 ps at the mux for the same reason. The path simulation holds that input low, so up to 8 ps of the rise's difference at the mux comes from the bench's conditions rather than from the extraction. The same path simulation run once outside CI on the hd block, with the kit's cells as extracted from the kit's layouts, differed from OpenSTA with the kit's Liberty by -14.8% to +14.2%; the hd arrivals in the comparison are the kit's Liberty as given, and CI does not simulate them a second time. On the block with the 19-site flops, the rise less fall that the skew budget limits is -0.039 ns at tt and -0.010 ns at ss on the bench, against -0.068 and -0.054 ns in OpenSTA, all well inside 0.25 ns.
+The mux's delay alternates between two cycles because its other input, the divider's output, still toggles while the divider is bypassed; the falls alternate between 146 and 191 ps at the mux for the same reason. The path simulation holds that input low, so up to 8 ps of the rise's difference at the mux comes from the bench's conditions rather than from the extraction. The same path simulation run once outside CI on the hd block, with the kit's cells as extracted from the kit's layouts, differed from OpenSTA with the kit's Liberty by -14.8% to +14.2%; the hd arrivals in the comparison are the kit's Liberty as given, and CI does not simulate them a second time. On the block with the 19-site flops, the rise less fall that the skew budget limits is -0.045 ns at tt and -0.021 ns at ss on the bench, against -0.070 and -0.059 ns in OpenSTA, all well inside 0.25 ns.
 
 The study's sweeps (sel across the clk_a edge that captures A's first request, clk_a's fall across the handover clk_b edge of a flip-back, and rst_n while each selected clock is high) run only in the RTL bench on zero-delay models. In the study only these sweeps found the first two cases every time, and only a reset during a high phase showed the third, so the extracted bench's coverage of them is listed in signoff/pending.
 
@@ -121,12 +121,12 @@ The study's sweeps (sel across the clk_a edge that captures A's first request, c
 
 ## Skew at ss
 
-`make skew` times the routed netlist with its SPEF at ss (the kit's ss Liberty and ours) in OpenSTA, with the divider bypassed and one side enabled at a time, 10 fF on clk_out and edges of 0.06 ns from 20 to 80% at the sources (the pulse bench's load and edges), and reports the rise and fall arrival at clk_out from each source clock (block/skew.tcl). The budget for rise less fall is 0.25 ns. The figures below come from `make skew` run on the sources of the commit that added this table, and CI prints the same report on every run. Before the load and source edges were added, the arrivals were 1.042 and 1.118 ns from clk_a and 0.858 and 0.895 ns from clk_b. With the load and edges but the 20-site flops (commit 4bc10c7), they were 1.101 and 1.176 ns from clk_a and 0.920 and 0.959 ns from clk_b. The block was placed and routed again with the 19-site flops, and both paths moved.
+`make skew` times the routed netlist with its SPEF at ss (the kit's ss Liberty and ours) in OpenSTA, with the divider bypassed and one side enabled at a time, 10 fF on clk_out and edges of 0.06 ns from 20 to 80% at the sources (the pulse bench's load and edges), and reports the rise and fall arrival at clk_out from each source clock (block/skew.tcl). The budget for rise less fall is 0.25 ns. The figures below come from `make skew` in the six-core CI run of commit 5c2a3e5, and CI prints the same report on every run. Before the load and source edges were added, the arrivals were 1.042 and 1.118 ns from clk_a and 0.858 and 0.895 ns from clk_b. With the load and edges but the 20-site flops (commit 4bc10c7), they were 1.101 and 1.176 ns from clk_a and 0.920 and 0.959 ns from clk_b. The block was placed and routed again with the 19-site flops, and both paths moved.
 
 | Source | Rise (ns) | Fall (ns) | Difference (ns) |
 |---|---|---|---|
-| clk_a | 1.146 | 1.200 | -0.054 |
-| clk_b | 0.842 | 0.909 | -0.067 |
+| clk_a | 1.132 | 1.191 | -0.059 |
+| clk_b | 0.846 | 0.910 | -0.064 |
 
 Both paths meet the budget. With the hd clkbuf_4 as the tree buffer and the clk_out driver and the hd clkinv_2 and conb_1 (commit fb11337), the paths differed by -0.007 ns (clk_a, 1.215 and 1.222 ns) and -0.005 ns (clk_b). With ux_clkbuf_4 the edges arrive 0.07 to 0.17 ns earlier, and its fall is slower than its rise at light load (139 against 113 ps at 0.053 ns and 5.1 fF at tt, the point of its Verilog specify block), so the difference grew. Before ux_clkmux2_1 was bound, the hd mux2_1 in the clk_a path rose in 0.26 ns and fell in 0.69 ns, and the clk_a path differed by 0.467 ns.
 
