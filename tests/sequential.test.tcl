@@ -228,6 +228,22 @@ proc sequential_test::kit_deck {name label point far hi lo steps} {
     return [list $log [sequential::read_bisection $log $count $steps $lo $hi]]
 }
 
+# A running clock's copies start from .ic lines and a stopped clock's from
+# .nodeset lines
+t::case start_lines_by_history {
+    lassign [sequential_test::kit_tests removal {0.0100000000 0.5000000000}] setup tests
+    set folder [file join $sequential_test::run start_lines]
+    file mkdir $folder
+    set count [llength $tests]
+    sequential::bisection_deck $folder {} $setup $tests [lrepeat $count 3e-9] [lrepeat $count 3e-9] \
+        [lrepeat $count -2e-9] 0
+    set deck [sequential_test::read_file [file join $folder deck.sp]]
+    set starts [lmap test $tests {expr {[dict get $test dwell] eq "" ? ".nodeset" : ".ic"}}]
+    expr {$starts eq {.ic .ic .nodeset}
+          && [string match "*echo \".ic v(q0)=*echo \".ic v(q1)=*echo \".nodeset v(q2)=*" $deck]
+          && ![string match "*echo \".nodeset v(q0)=*" $deck]}
+}
+
 # {stated short late reference} at one point: the stated value, 30% short of
 # it, and Q's delay there against the far end's
 proc sequential_test::short {name point} {
