@@ -42,7 +42,7 @@ proc history_test::worst {results} {
     return [tcl::mathfunc::max {*}[lmap result $results {lindex $result 1}]]
 }
 
-# Setup of D rise in ns at index 0, as the Liberty states it
+# Setup of D rise in seconds at index 0, as the Liberty states it
 proc history_test::stated {lib} {
     variable cell
     variable slew
@@ -55,7 +55,7 @@ proc history_test::stated {lib} {
 }
 
 # RUNNING-CLOCK DECK
-# One transient for each history, written here rather than by the
+# One copy for each history, in a deck written here rather than by the
 # characteriser: the clear is released, CLK_N falls and stores 0, stays low
 # for the dwell and rises again, and then D rises gap before the CLK_N fall
 # under test. Nothing starts from a DC point but the cleared flop at 0 s.
